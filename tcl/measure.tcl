@@ -1,0 +1,428 @@
+# Measurements shared by the post scripts and their tests
+
+namespace eval ::dahcorr {
+    variable boltzmann 1.380649e-23
+    variable euler 0.57721566490153286061
+    variable pi 3.14159265358979323846
+}
+
+# Input checks
+
+proc ::dahcorr::number {value {what value}} {
+    # Only plain decimals pass: Tcl alone would also take hex, Inf, NaN and padded text.
+    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value]} {
+        return -code error "$what \"$value\" is not a number"
+    }
+    set x [scan $value %g]
+    if {!(abs($x) <= 1.7976931348623157e308)} {
+        return -code error "$what \"$value\" is out of range"
+    }
+    return $x
+}
+
+proc ::dahcorr::numbers {values what} {
+    if {[catch {llength $values} count]} {
+        return -code error "$what is not a list"
+    }
+    set result {}
+    foreach value $values {
+        lappend result [number $value $what]
+    }
+    return $result
+}
+
+proc ::dahcorr::positive {value what} {
+    set x [number $value $what]
+    if {$x <= 0} {
+        return -code error "$what $value is not positive"
+    }
+    return $x
+}
+
+proc ::dahcorr::xy_points {xs ys} {
+    set xs [numbers $xs X]
+    set ys [numbers $ys Y]
+    if {[llength $xs] != [llength $ys]} {
+        return -code error "[llength $xs] X against [llength $ys] Y"
+    }
+    if {[llength $xs] < 3} {
+        return -code error "[llength $xs] points, at least 3 needed"
+    }
+    set first [lindex $xs 0]
+    set spread 0
+    foreach x $xs {
+        if {$x != $first} {
+            set spread 1
+            break
+        }
+    }
+    if {!$spread} {
+        return -code error "all X are equal"
+    }
+    return [list $xs $ys]
+}
+
+# Logic levels and codes
+
+proc ::dahcorr::bit_of {volts supply} {
+    set v [number $volts voltage]
+    set s [positive $supply supply]
+    if {$v > 0.8 * $s} {
+        return 1
+    }
+    if {$v < 0.2 * $s} {
+        return 0
+    }
+    return -code error "$volts V is neither high nor low on a $supply V supply"
+}
+
+proc ::dahcorr::code_of {bits} {
+    if {[catch {llength $bits} count] || $count != 10} {
+        return -code error "\"$bits\" is not ten bits"
+    }
+    set code 0
+    foreach bit $bits {
+        if {$bit ne "0" && $bit ne "1"} {
+            return -code error "\"$bit\" is not a bit"
+        }
+        set code [expr {2 * $code + $bit}]
+    }
+
+    # two's complement
+    if {$code >= 512} {
+        incr code -1024
+    }
+    return $code
+}
+
+# Line fit and nonlinearity
+
+proc ::dahcorr::best_fit {xs ys} {
+    lassign [xy_points $xs $ys] xs ys
+    set n [llength $xs]
+    set mean_x [expr {[tcl::mathop::+ {*}$xs] / $n}]
+    set mean_y [expr {[tcl::mathop::+ {*}$ys] / $n}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list $slope [expr {$mean_y - $slope * $mean_x}]]
+}
+
+proc ::dahcorr::full_scale {xs ys} {
+    lassign [best_fit $xs $ys] slope intercept
+    set xs [numbers $xs X]
+    set peak 0.0
+    foreach x $xs {
+        set peak [expr {max($peak, abs($x))}]
+    }
+
+    # A symmetric sweep has two peaks. The smaller value of the line is taken,
+    # so an offset never enlarges the full scale; a tie goes to the positive peak.
+    set value {}
+    foreach x $xs {
+        if {abs($x) < $peak * (1 - 1e-9)} {
+            continue
+        }
+        set fit [expr {$slope * $x + $intercept}]
+        if {$value eq "" || abs($fit) < abs($value) * (1 - 1e-9)
+                || (abs($fit) <= abs($value) * (1 + 1e-9) && $x > $chosen)} {
+            set chosen $x
+            set value $fit
+        }
+    }
+    return $value
+}
+
+proc ::dahcorr::nonlinearity_pct {xs ys} {
+    lassign [best_fit $xs $ys] slope intercept
+    set scale [full_scale $xs $ys]
+    if {$scale == 0} {
+        return -code error "full scale is zero"
+    }
+    set worst 0.0
+    foreach x [numbers $xs X] y [numbers $ys Y] {
+        set worst [expr {max($worst, abs($y - $slope * $x - $intercept))}]
+    }
+    return [expr {100.0 * $worst / abs($scale)}]
+}
+
+# Sine and cosine integrals
+
+proc ::dahcorr::sine_cosine_integrals {x} {
+    # Returns Si(x) and Cin(x) = gamma + ln(x) - Ci(x), for x >= 0.
+    variable euler
+    variable pi
+    set x [expr {double($x)}]
+    if {$x <= 2.0} {
+        set odd $x
+        set si $x
+        set cin 0.0
+        for {set j 1} {$j < 60} {incr j} {
+            set even [expr {$odd * $x / (2 * $j)}]
+            set cin [expr {$cin + $even / (2 * $j)}]
+            set odd [expr {-$even * $x / (2 * $j + 1)}]
+            set si [expr {$si + $odd / (2 * $j + 1)}]
+            if {abs($odd) <= 1e-17 * abs($si) && abs($even) <= 1e-17 * abs($cin)} {
+                break
+            }
+        }
+        return [list $si $cin]
+    }
+
+    # Continued fraction for E1(ix), modified Lentz
+    set b_re 1.0
+    set b_im $x
+    set c_re 1e300
+    set c_im 0.0
+    set den [expr {$b_re * $b_re + $b_im * $b_im}]
+    set d_re [expr {$b_re / $den}]
+    set d_im [expr {-$b_im / $den}]
+    set h_re $d_re
+    set h_im $d_im
+    for {set i 2} {$i < 10000} {incr i} {
+        set a [expr {-(($i - 1.0) ** 2)}]
+        set b_re [expr {$b_re + 2.0}]
+        set t_re [expr {$a * $d_re + $b_re}]
+        set t_im [expr {$a * $d_im + $b_im}]
+        set den [expr {$t_re * $t_re + $t_im * $t_im}]
+        set d_re [expr {$t_re / $den}]
+        set d_im [expr {-$t_im / $den}]
+        set den [expr {$c_re * $c_re + $c_im * $c_im}]
+        set c_re [expr {$b_re + $a * $c_re / $den}]
+        set c_im [expr {$b_im - $a * $c_im / $den}]
+        set del_re [expr {$c_re * $d_re - $c_im * $d_im}]
+        set del_im [expr {$c_re * $d_im + $c_im * $d_re}]
+        set t_re [expr {$h_re * $del_re - $h_im * $del_im}]
+        set h_im [expr {$h_re * $del_im + $h_im * $del_re}]
+        set h_re $t_re
+        if {abs($del_re - 1.0) + abs($del_im) < 1e-16} {
+            break
+        }
+    }
+    set cos [expr {cos($x)}]
+    set sin [expr {sin($x)}]
+    set e_re [expr {$cos * $h_re + $sin * $h_im}]
+    set e_im [expr {$cos * $h_im - $sin * $h_re}]
+    set ci [expr {-$e_re}]
+    set si [expr {$pi / 2 + $e_im}]
+    return [list $si [expr {$euler + log($x) - $ci}]]
+}
+
+proc ::dahcorr::sinc_moments {u} {
+    # P2(u) = integral 0..u of sin^2 t / t^2, P1(u) = integral 0..u of sin^2 t / t
+    lassign [sine_cosine_integrals [expr {2.0 * $u}]] si cin
+    return [list [expr {$si - sin($u) ** 2 / $u}] [expr {$cin / 2.0}]]
+}
+
+# Noise through the window
+
+proc ::dahcorr::window_noise {freqs density window} {
+    variable pi
+    set freqs [numbers $freqs frequency]
+    set density [numbers $density density]
+    set window [positive $window "window length"]
+    if {[llength $freqs] != [llength $density]} {
+        return -code error "[llength $freqs] frequencies against [llength $density] densities"
+    }
+    if {[llength $freqs] < 2} {
+        return -code error "[llength $freqs] frequencies, at least 2 needed"
+    }
+    set last 0.0
+    foreach f $freqs {
+        if {$f <= $last} {
+            return -code error "frequency $f is not positive and increasing"
+        }
+        set last $f
+    }
+    foreach d $density {
+        if {$d < 0} {
+            return -code error "density $d is negative"
+        }
+    }
+
+    # Sub-grid
+    # The power spectrum is taken as a power law between the given points, so white
+    # and 1/f^n noise need no fine grid. Pieces of 2% in frequency follow that law
+    # within 3e-4 up to 1/f^2, and the sinc^2 weight is integrated exactly on each.
+    set nodes {}
+    set powers {}
+    foreach f1 [lrange $freqs 0 end-1] f2 [lrange $freqs 1 end] \
+            d1 [lrange $density 0 end-1] d2 [lrange $density 1 end] {
+        set p1 [expr {$d1 * $d1}]
+        set p2 [expr {$d2 * $d2}]
+        set pieces 1
+        if {$p1 > 0 && $p2 > 0 && $p1 != $p2} {
+            set pieces [expr {max(1, int(ceil(log($f2 / $f1) / log(1.02))))}]
+        }
+        for {set k 0} {$k < $pieces} {incr k} {
+            set r [expr {double($k) / $pieces}]
+            lappend nodes [expr {$f1 * ($f2 / $f1) ** $r}]
+            if {$pieces == 1} {
+                lappend powers $p1
+            } else {
+                lappend powers [expr {$p1 * ($p2 / $p1) ** $r}]
+            }
+        }
+    }
+    lappend nodes [lindex $freqs end]
+    lappend powers [expr {[lindex $density end] ** 2}]
+
+    # Product trapezoid
+    # Power linear in f on each piece: integral (a + b f) sinc^2(pi f T) df
+    # = (1 / pi T) (a dP2 + b / (pi T) dP1) with u = pi f T.
+    set scale [expr {$pi * $window}]
+    set moments {}
+    foreach f $nodes {
+        lappend moments [sinc_moments [expr {$scale * $f}]]
+    }
+    set sum 0.0
+    foreach f1 [lrange $nodes 0 end-1] f2 [lrange $nodes 1 end] \
+            p1 [lrange $powers 0 end-1] p2 [lrange $powers 1 end] \
+            m1 [lrange $moments 0 end-1] m2 [lrange $moments 1 end] {
+        set b [expr {($p2 - $p1) / ($f2 - $f1)}]
+        set a [expr {$p1 - $b * $f1}]
+        lassign $m1 q1 r1
+        lassign $m2 q2 r2
+        set sum [expr {$sum + ($a * ($q2 - $q1) + $b / $scale * ($r2 - $r1)) / $scale}]
+    }
+    return [expr {sqrt(max($sum, 0.0))}]
+}
+
+# Reset noise and sums
+
+proc ::dahcorr::ktc_input {kelvin total_cap input_cap} {
+    variable boltzmann
+    set kelvin [positive $kelvin temperature]
+    set total_cap [positive $total_cap "total capacitance"]
+    set input_cap [positive $input_cap "input capacitance"]
+    return [expr {sqrt(2.0 * $boltzmann * $kelvin * $total_cap) / $input_cap}]
+}
+
+proc ::dahcorr::rss {args} {
+    if {[llength $args] == 0} {
+        return -code error "nothing to sum"
+    }
+    set sum 0.0
+    foreach x [numbers $args term] {
+        set sum [expr {$sum + $x * $x}]
+    }
+    return [expr {sqrt($sum)}]
+}
+
+# Data files
+
+proc ::dahcorr::data_file {name} {
+    global env
+    if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
+        return -code error "SIGNOFF_DIR is not set"
+    }
+    if {![file isdirectory $env(SIGNOFF_DIR)]} {
+        return -code error "SIGNOFF_DIR $env(SIGNOFF_DIR) is not a folder"
+    }
+    set path [file join $env(SIGNOFF_DIR) $name]
+    if {![file isfile $path]} {
+        return -code error "$path is missing"
+    }
+    return $path
+}
+
+proc ::dahcorr::read_lines {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields]} {
+            lappend lines $number $fields
+        }
+    }
+    if {![llength $lines]} {
+        return -code error "[file tail $path] is empty"
+    }
+    return $lines
+}
+
+proc ::dahcorr::read_columns {path count} {
+    set rows {}
+    foreach {number fields} [read_lines $path] {
+        set where "[file tail $path] line $number"
+        if {[llength $fields] != $count} {
+            return -code error "$where: [llength $fields] fields, $count expected"
+        }
+        if {[catch {numbers $fields field} row]} {
+            return -code error "$where: $row"
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc ::dahcorr::read_codes {path} {
+    set names {valid b9 b8 b7 b6 b5 b4 b3 b2 b1 b0}
+    set frames {}
+    foreach {number fields} [read_lines $path] {
+        set where "[file tail $path] line $number"
+        if {[llength $fields] != 14} {
+            return -code error "$where: [llength $fields] fields, 14 expected"
+        }
+        lassign $fields label sign supply
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_.-]*$} $label]} {
+            return -code error "$where: label \"$label\" is not a word"
+        }
+        if {[catch {
+            set sign [number $sign sign]
+            if {$sign != 1 && $sign != -1 && $sign != 0} {
+                error "sign $sign is not +1, -1 or 0"
+            }
+            set supply [positive $supply supply]
+            set bits {}
+            foreach name $names volts [lrange $fields 3 end] {
+                if {[catch {bit_of $volts $supply} bit]} {
+                    error "$name: $bit"
+                }
+                lappend bits $bit
+            }
+            if {[lindex $bits 0] != 1} {
+                error "valid is low"
+            }
+            set code [code_of [lrange $bits 1 end]]
+        } message]} {
+            return -code error "$where: $message"
+        }
+        lappend frames [dict create line $number label $label \
+            sign [expr {int($sign)}] supply $supply code $code]
+    }
+    return $frames
+}
+
+# Post-script wrapper
+
+proc ::dahcorr::post {name body} {
+    # The figures print only once every check has passed.
+    if {[catch {apply [list {} $body ::dahcorr]} figures]} {
+        puts stderr "$name: $figures"
+        exit 1
+    }
+    set text {}
+    foreach {figure value} $figures {
+        if {![string is double -strict $value] || !(abs($value) <= 1.7976931348623157e308)} {
+            puts stderr "$name: $figure is \"$value\", not a finite number"
+            exit 1
+        }
+        if {[string is entier -strict $value]} {
+            append text "$figure = $value\n"
+        } else {
+            append text [format "%s = %.10g\n" $figure $value]
+        }
+    }
+    puts -nonewline $text
+    flush stdout
+    exit 0
+}

@@ -1,0 +1,43 @@
+# Full-scale codes signed by the product, and their repeatability
+
+source [file join [file dirname [file normalize [info script]]] .. measure.tcl]
+
+dahcorr::post fullscale {
+    set frames [read_codes [data_file codes.txt]]
+
+    # Signed extremes
+    set signed {}
+    foreach frame $frames {
+        if {[dict get $frame sign] == 0} {
+            error "codes.txt line [dict get $frame line]: a full-scale frame has sign 0"
+        }
+        lappend signed [expr {[dict get $frame code] * [dict get $frame sign]}]
+    }
+
+    # Repeats of one label
+    # Each frame is compared with the previous frame of its label, wherever it sits.
+    set repeat {}
+    foreach frame $frames {
+        set label [dict get $frame label]
+        if {[info exists previous($label)]} {
+            set before $previous($label)
+            if {[dict get $before sign] != [dict get $frame sign]} {
+                error "codes.txt line [dict get $frame line]: label $label changes sign"
+            }
+            set step [expr {abs([dict get $frame code] - [dict get $before code])}]
+            if {$repeat eq "" || $step > $repeat} {
+                set repeat $step
+            }
+        }
+        set previous($label) $frame
+    }
+    if {$repeat eq ""} {
+        error "codes.txt has no label twice, so repeatability cannot be measured"
+    }
+
+    return [list \
+        fs_min_lsb [tcl::mathfunc::min {*}$signed] \
+        fs_max_lsb [tcl::mathfunc::max {*}$signed] \
+        repeat_lsb $repeat \
+        frames [llength $frames]]
+}

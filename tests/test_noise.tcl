@@ -1,0 +1,122 @@
+# Window noise, reset noise and sums
+
+proc log_grid {low high per_decade} {
+    set count [expr {int(round(log10($high / $low) * $per_decade))}]
+    set freqs {}
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend freqs [expr {$low * 10 ** (double($k) / $per_decade)}]
+    }
+    return $freqs
+}
+
+# window_noise
+case window_noise.white_bandwidth {
+    # 1 uV/sqrt(Hz) through a 20 us window, 1 Hz to 1 GHz: 1e-6 / sqrt(2T) less
+    # 2T x 1 Hz below the grid and 1 / (pi^2 T 1 GHz) above it, 2.3e-5 in all
+    foreach per_decade {5 10 50} {
+        set freqs [log_grid 1 1e9 $per_decade]
+        set density [lrepeat [llength $freqs] 1e-6]
+        expect_near [dahcorr::window_noise $freqs $density 20e-6] \
+            [expr {1e-6 / sqrt(2 * 20e-6)}] 1e-4
+    }
+}
+
+case window_noise.white_scales_with_window {
+    set freqs [log_grid 1 1e9 10]
+    set density [lrepeat [llength $freqs] 2e-6]
+    expect_near [dahcorr::window_noise $freqs $density 5e-6] \
+        [expr {2e-6 / sqrt(2 * 5e-6)}] 1e-4
+}
+
+case window_noise.white_main_lobes {
+    # 1 Hz to 200 kHz, four lobes of a 20 us window, on 10 points a decade.
+    # Reference: integral of sinc^2 in 40-digit quadrature (mpmath), split at the nulls.
+    set freqs [log_grid 1 1e5 10]
+    lappend freqs 1.5e5 2e5
+    set density [lrepeat [llength $freqs] 1e-6]
+    expect_near [dahcorr::window_noise $freqs $density 20e-6] 1.56101605542324e-4 1e-8
+}
+
+case window_noise.grid_on_nulls {
+    # Every point after the first sits on a sinc null (n / 20 us), where a plain
+    # trapezoid of the product would see nothing. Reference: mpmath, 1 Hz to 100 MHz.
+    set freqs {1}
+    for {set n 1} {$n <= 2000} {incr n} {
+        lappend freqs [expr {$n * 50e3}]
+    }
+    set density [lrepeat [llength $freqs] 1e-6]
+    expect_near [dahcorr::window_noise $freqs $density 20e-6] 1.5810671549691e-4 1e-8
+}
+
+case window_noise.flicker {
+    # Density^2 = 1e-12 x 1e4 / f from 10 Hz to 10 MHz on 10 points a decade.
+    # Reference: mpmath quadrature of the same integrand split at the nulls.
+    set freqs [log_grid 10 1e7 10]
+    set density {}
+    foreach f $freqs {
+        lappend density [expr {1e-6 * sqrt(1e4 / $f)}]
+    }
+    expect_near [dahcorr::window_noise $freqs $density 20e-6] 2.75719057967485e-4 1e-4
+}
+
+case window_noise.bad_input {
+    expect_error {dahcorr::window_noise {1 2 3} {1e-6 1e-6} 20e-6} "*3 frequencies against 2*"
+    expect_error {dahcorr::window_noise {1 2 2} {1e-6 1e-6 1e-6} 20e-6} "*increasing*"
+    expect_error {dahcorr::window_noise {1 3 2} {1e-6 1e-6 1e-6} 20e-6} "*increasing*"
+    expect_error {dahcorr::window_noise {0 1 2} {1e-6 1e-6 1e-6} 20e-6} "*positive*"
+    expect_error {dahcorr::window_noise {-1 1 2} {1e-6 1e-6 1e-6} 20e-6} "*positive*"
+    expect_error {dahcorr::window_noise {1 2 3} {1e-6 -1e-6 1e-6} 20e-6} "*negative*"
+    expect_error {dahcorr::window_noise {1 2 3} {1e-6 abc 1e-6} 20e-6} "*not a number*"
+    expect_error {dahcorr::window_noise {1 2 3} {1e-6 nan 1e-6} 20e-6} "*not a number*"
+    expect_error {dahcorr::window_noise {1 2 3} {1e-6 1e-6 1e-6} 0} "*not positive*"
+    expect_error {dahcorr::window_noise {1} {1e-6} 20e-6} "*at least 2*"
+}
+
+# Sine and cosine integrals
+case sine_cosine_integrals.values {
+    # Si(x) and gamma + ln x - Ci(x) from mpmath, on both sides of the series limit
+    foreach {x si cin} {
+        0.5 0.493107418043066689 0.0618525631482004530
+        1.999 1.60495811039361290 0.846673993625789660
+        2.001 1.60586740781402160 0.848090140359441660
+        10 1.65834759421887400 2.92525719090003390
+        1e4 1.57089154538596190 9.78758658879444010
+    } {
+        lassign [dahcorr::sine_cosine_integrals $x] got_si got_cin
+        expect_near $got_si $si 1e-13
+        expect_near $got_cin $cin 1e-12
+    }
+}
+
+# ktc_input
+case ktc_input.fast_hot {
+    # 70 C, CT 5.7 pF and C1 1.2 pF both 10% low: sqrt(2 k T CT) / C1 in
+    # 40-digit arithmetic (mpmath) is 204.142565274156 uV
+    expect_near [dahcorr::ktc_input 343.15 [expr {5.7e-12 * 0.9}] [expr {1.2e-12 * 0.9}]] \
+        204.142565274156e-6 1e-9
+}
+
+case ktc_input.typical {
+    expect_near [dahcorr::ktc_input 300 5.7e-12 1.2e-12] 181.081235223311e-6 1e-9
+}
+
+case ktc_input.bad_input {
+    expect_error {dahcorr::ktc_input 0 5.7e-12 1.2e-12} "*not positive*"
+    expect_error {dahcorr::ktc_input 300 -5.7e-12 1.2e-12} "*not positive*"
+    expect_error {dahcorr::ktc_input 300 5.7e-12 0} "*not positive*"
+    expect_error {dahcorr::ktc_input 300 5.7e-12 pF} "*not a number*"
+}
+
+# rss
+case rss.values {
+    expect_near [dahcorr::rss 3 4] 5 1e-15
+    expect_near [dahcorr::rss -3 4] 5 1e-15
+    expect_near [dahcorr::rss 204e-6 202e-6 70e-6] [expr {sqrt(204e-6 ** 2 + 202e-6 ** 2 + 70e-6 ** 2)}] 1e-12
+    expect_near [dahcorr::rss 1e-6 2e-6 2e-6] 3e-6 1e-12
+    expect_near [dahcorr::rss 7] 7 1e-15
+}
+
+case rss.bad_input {
+    expect_error {dahcorr::rss} "*nothing to sum*"
+    expect_error {dahcorr::rss 1 two} "*not a number*"
+}

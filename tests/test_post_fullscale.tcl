@@ -1,0 +1,156 @@
+# Full-scale post script
+
+proc lines {args} {
+    return [join $args \n]\n
+}
+
+case fullscale.committed_codes {
+    # Signed codes 226 to 235, largest repeat step 2 (np_lo, pn_hi, nn_hi)
+    expect_figures fullscale [list codes.txt [case_file fullscale_codes.txt]] {
+        fs_min_lsb 226 0
+        fs_max_lsb 235 0
+        repeat_lsb 2 0
+        frames 16 0
+    }
+}
+
+case fullscale.extremes_first {
+    set text [lines \
+        [frame_line pp 1 130] [frame_line pp 1 131] \
+        [frame_line pn -1 -410] [frame_line pn -1 -409] \
+        [frame_line nn 1 250] [frame_line nn 1 251]]
+    expect_figures fullscale [list codes.txt $text] {
+        fs_min_lsb 130 0
+        fs_max_lsb 410 0
+        repeat_lsb 1 0
+        frames 6 0
+    }
+}
+
+case fullscale.extremes_last {
+    set text [lines \
+        [frame_line nn 1 250] [frame_line nn 1 251] \
+        [frame_line pn -1 -409] [frame_line pn -1 -410] \
+        [frame_line pp 1 131] [frame_line pp 1 130]]
+    expect_figures fullscale [list codes.txt $text] {
+        fs_min_lsb 130 0
+        fs_max_lsb 410 0
+        repeat_lsb 1 0
+        frames 6 0
+    }
+}
+
+case fullscale.wrong_sign_reads_negative {
+    # A product of sign -1 read as a positive code
+    set text [lines \
+        [frame_line pp 1 230] [frame_line pp 1 231] \
+        [frame_line pn -1 229] [frame_line pn -1 228]]
+    expect_figures fullscale [list codes.txt $text] {
+        fs_min_lsb -229 0
+        fs_max_lsb 231 0
+        repeat_lsb 1 0
+        frames 4 0
+    }
+}
+
+case fullscale.repeat_worst_first {
+    set text [lines \
+        [frame_line pp 1 230] [frame_line pp 1 239] \
+        [frame_line nn 1 231] [frame_line nn 1 233] \
+        [frame_line pn -1 -228] [frame_line pn -1 -227]]
+    expect_figures fullscale [list codes.txt $text] {
+        fs_min_lsb 227 0
+        fs_max_lsb 239 0
+        repeat_lsb 9 0
+        frames 6 0
+    }
+}
+
+case fullscale.repeat_worst_last {
+    # Negative codes, so the step is taken on the code, not its magnitude
+    set text [lines \
+        [frame_line pp 1 230] [frame_line pp 1 232] \
+        [frame_line nn 1 231] [frame_line nn 1 233] \
+        [frame_line pn -1 -221] [frame_line pn -1 -228]]
+    expect_figures fullscale [list codes.txt $text] {
+        fs_min_lsb 221 0
+        fs_max_lsb 233 0
+        repeat_lsb 7 0
+        frames 6 0
+    }
+}
+
+case fullscale.repeat_across_other_labels {
+    # Frames of one label need not be adjacent
+    set text [lines \
+        [frame_line pp 1 230] [frame_line pn -1 -228] \
+        [frame_line pp 1 235] [frame_line pn -1 -229]]
+    expect_figures fullscale [list codes.txt $text] {
+        fs_min_lsb 228 0
+        fs_max_lsb 235 0
+        repeat_lsb 5 0
+        frames 4 0
+    }
+}
+
+case fullscale.low_supply {
+    # 1.08 V: a 0.9 V bit is high here and would be between the levels on 1.32 V
+    set text [lines \
+        [set_field [frame_line pp 1 200 1.08] 3 0.9] [frame_line pp 1 201 1.08]]
+    expect_figures fullscale [list codes.txt $text] {
+        fs_min_lsb 200 0
+        fs_max_lsb 201 0
+        repeat_lsb 1 0
+        frames 2 0
+    }
+}
+
+case fullscale.missing_file {
+    expect_failure fullscale {} "*codes.txt is missing*"
+}
+
+case fullscale.no_signoff_dir {
+    expect_failure fullscale {} "*SIGNOFF_DIR is not set*" 0
+}
+
+case fullscale.empty_file {
+    expect_failure fullscale {codes.txt ""} "*empty*"
+    expect_failure fullscale [list codes.txt \n\n] "*empty*"
+}
+
+case fullscale.garbled_line {
+    set good [frame_line pp 1 230]
+    expect_failure fullscale [list codes.txt [lines $good [set_field $good 7 1.19x]]] "*line 2*not a number*"
+    expect_failure fullscale [list codes.txt [lines $good [string range $good 0 40]]] "*line 2*fields*"
+    expect_failure fullscale [list codes.txt [lines $good "$good 0.0"]] "*line 2*fields*"
+    expect_failure fullscale [list codes.txt [lines $good [set_field $good 0 1pp]]] "*line 2*label*"
+    expect_failure fullscale [list codes.txt [lines $good [set_field $good 1 2]]] "*line 2*sign*"
+    expect_failure fullscale [list codes.txt [lines $good [set_field $good 2 0]]] "*line 2*supply*"
+}
+
+case fullscale.bit_at_mid_supply {
+    set good [frame_line pp 1 230]
+    expect_failure fullscale [list codes.txt [lines $good [set_field $good 13 0.6]]] "*line 2*b0*neither*"
+    expect_failure fullscale [list codes.txt [lines [set_field $good 4 0.6] $good]] "*line 1*b9*neither*"
+}
+
+case fullscale.valid_low {
+    set good [frame_line pp 1 230]
+    expect_failure fullscale [list codes.txt [lines $good [set_field $good 3 0.001]]] "*line 2*valid is low*"
+    expect_failure fullscale [list codes.txt [lines $good [set_field $good 3 0.6]]] "*line 2*valid*neither*"
+}
+
+case fullscale.sign_zero {
+    expect_failure fullscale [list codes.txt [lines \
+        [frame_line pp 1 230] [frame_line pp 1 231] [frame_line zero 0 3]]] "*line 3*sign 0*"
+}
+
+case fullscale.no_repeat {
+    expect_failure fullscale [list codes.txt [lines \
+        [frame_line pp 1 230] [frame_line pn -1 -231]]] "*no label twice*"
+}
+
+case fullscale.label_changes_sign {
+    expect_failure fullscale [list codes.txt [lines \
+        [frame_line pp 1 230] [frame_line pp -1 -231]]] "*line 2*changes sign*"
+}
