@@ -20,8 +20,10 @@ XEI2 penb pen avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=
 XEI3 penon penb avdd avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XEI4 penon penb avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* Hold capacitor, 1 pF
-XCH hold avss cap_cmim w=25.8u l=25.8u
+* Hold capacitor, 2 pF
+* The pair's gate charge rises when the preamp is powered, and 2 pF keeps the
+* step it leaves on the hold near 0.8 mV, against 0.1 mV on the top plate.
+XCH hold avss cap_cmim w=36.5u l=36.5u
 
 * Hold to bal
 * Small switches keep the charge injected onto the hold near 0.2 fC.
@@ -33,13 +35,14 @@ XPN hold pullon vref avss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 XPP hold pullb vref avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Input pair
-* 16 um2 per device for about 1.4 mV sigma of pair offset.
-XM1 outn top common avss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM2 outp hold common avss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 4 um2 per device, about 2 mV sigma of pair offset; a wider pair puts more
+* gate charge on the hold at power-up.
+XM1 outn top common avss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM2 outp hold common avss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Triode loads, about 400 kOhm for a gain near 10
-XL1 outn avss avdd avdd sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XL2 outp avss avdd avdd sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Triode loads, about 380 kOhm at 1 uA, gain about 8, outputs near 0.82 V
+XL1 outn avss avdd avdd sg13_lv_pmos w=0.3u l=8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XL2 outp avss avdd avdd sg13_lv_pmos w=0.3u l=8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Output capacitors, 50 fF
 * They hold the latch's kickback below the level that pushes the pair into triode.
@@ -49,10 +52,16 @@ XCN outn avss cap_cmim w=5.8u l=5.8u
 * Power switch
 XS common penon tail avss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Tail, four unit copies of the channel bias, 2 uA
-XT1 tail nbias avss avss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XT2 tail nbias avss avss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XT3 tail nbias avss avss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XT4 tail nbias avss avss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* Tail, four copies of the channel tail's output branch on its gate node nbias,
+* 4 x 500 nA = 2 uA. The wide upper device cascodes the long lower one, as in
+* the tail block, so the copies match the tail and need about 0.2 V.
+XTC1 tail nbias tx1 avss sg13_lv_nmos w=20u l=1u ng=2 as=3.0p ad=3.0p ps=32u pd=32u
+XTB1 tx1 nbias avss avss sg13_lv_nmos w=4u l=8u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XTC2 tail nbias tx2 avss sg13_lv_nmos w=20u l=1u ng=2 as=3.0p ad=3.0p ps=32u pd=32u
+XTB2 tx2 nbias avss avss sg13_lv_nmos w=4u l=8u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XTC3 tail nbias tx3 avss sg13_lv_nmos w=20u l=1u ng=2 as=3.0p ad=3.0p ps=32u pd=32u
+XTB3 tx3 nbias avss avss sg13_lv_nmos w=4u l=8u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XTC4 tail nbias tx4 avss sg13_lv_nmos w=20u l=1u ng=2 as=3.0p ad=3.0p ps=32u pd=32u
+XTB4 tx4 nbias avss avss sg13_lv_nmos w=4u l=8u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 .ends preamp

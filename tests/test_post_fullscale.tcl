@@ -4,13 +4,19 @@ proc lines {args} {
     return [join $args \n]\n
 }
 
+proc with_clock {files {start 1000.25} {end 1090.25}} {
+    # Nine frames in 90 s
+    return [concat $files [list clock_start.txt $start\n clock_end.txt $end\n]]
+}
+
 case fullscale.committed_codes {
     # Signed codes 226 to 235, largest repeat step 2 (np_lo, pn_hi, nn_hi)
-    expect_figures fullscale [list codes.txt [case_file fullscale_codes.txt]] {
+    expect_figures fullscale [with_clock [list codes.txt [case_file fullscale_codes.txt]]] {
         fs_min_lsb 226 0
         fs_max_lsb 235 0
         repeat_lsb 2 0
         frames 16 0
+        seconds_per_frame 10.0 0
     }
 }
 
@@ -19,11 +25,12 @@ case fullscale.extremes_first {
         [frame_line pp 1 130] [frame_line pp 1 131] \
         [frame_line pn -1 -410] [frame_line pn -1 -409] \
         [frame_line nn 1 250] [frame_line nn 1 251]]
-    expect_figures fullscale [list codes.txt $text] {
+    expect_figures fullscale [with_clock [list codes.txt $text]] {
         fs_min_lsb 130 0
         fs_max_lsb 410 0
         repeat_lsb 1 0
         frames 6 0
+        seconds_per_frame 10.0 0
     }
 }
 
@@ -32,11 +39,12 @@ case fullscale.extremes_last {
         [frame_line nn 1 250] [frame_line nn 1 251] \
         [frame_line pn -1 -409] [frame_line pn -1 -410] \
         [frame_line pp 1 131] [frame_line pp 1 130]]
-    expect_figures fullscale [list codes.txt $text] {
+    expect_figures fullscale [with_clock [list codes.txt $text]] {
         fs_min_lsb 130 0
         fs_max_lsb 410 0
         repeat_lsb 1 0
         frames 6 0
+        seconds_per_frame 10.0 0
     }
 }
 
@@ -45,11 +53,12 @@ case fullscale.wrong_sign_reads_negative {
     set text [lines \
         [frame_line pp 1 230] [frame_line pp 1 231] \
         [frame_line pn -1 229] [frame_line pn -1 228]]
-    expect_figures fullscale [list codes.txt $text] {
+    expect_figures fullscale [with_clock [list codes.txt $text]] {
         fs_min_lsb -229 0
         fs_max_lsb 231 0
         repeat_lsb 1 0
         frames 4 0
+        seconds_per_frame 10.0 0
     }
 }
 
@@ -58,11 +67,12 @@ case fullscale.repeat_worst_first {
         [frame_line pp 1 230] [frame_line pp 1 239] \
         [frame_line nn 1 231] [frame_line nn 1 233] \
         [frame_line pn -1 -228] [frame_line pn -1 -227]]
-    expect_figures fullscale [list codes.txt $text] {
+    expect_figures fullscale [with_clock [list codes.txt $text]] {
         fs_min_lsb 227 0
         fs_max_lsb 239 0
         repeat_lsb 9 0
         frames 6 0
+        seconds_per_frame 10.0 0
     }
 }
 
@@ -72,11 +82,12 @@ case fullscale.repeat_worst_last {
         [frame_line pp 1 230] [frame_line pp 1 232] \
         [frame_line nn 1 231] [frame_line nn 1 233] \
         [frame_line pn -1 -221] [frame_line pn -1 -228]]
-    expect_figures fullscale [list codes.txt $text] {
+    expect_figures fullscale [with_clock [list codes.txt $text]] {
         fs_min_lsb 221 0
         fs_max_lsb 233 0
         repeat_lsb 7 0
         frames 6 0
+        seconds_per_frame 10.0 0
     }
 }
 
@@ -85,11 +96,12 @@ case fullscale.repeat_across_other_labels {
     set text [lines \
         [frame_line pp 1 230] [frame_line pn -1 -228] \
         [frame_line pp 1 235] [frame_line pn -1 -229]]
-    expect_figures fullscale [list codes.txt $text] {
+    expect_figures fullscale [with_clock [list codes.txt $text]] {
         fs_min_lsb 228 0
         fs_max_lsb 235 0
         repeat_lsb 5 0
         frames 4 0
+        seconds_per_frame 10.0 0
     }
 }
 
@@ -97,11 +109,12 @@ case fullscale.low_supply {
     # 1.08 V: a 0.9 V bit is high here and would be between the levels on 1.32 V
     set text [lines \
         [set_field [frame_line pp 1 200 1.08] 3 0.9] [frame_line pp 1 201 1.08]]
-    expect_figures fullscale [list codes.txt $text] {
+    expect_figures fullscale [with_clock [list codes.txt $text]] {
         fs_min_lsb 200 0
         fs_max_lsb 201 0
         repeat_lsb 1 0
         frames 2 0
+        seconds_per_frame 10.0 0
     }
 }
 
@@ -153,4 +166,21 @@ case fullscale.no_repeat {
 case fullscale.label_changes_sign {
     expect_failure fullscale [list codes.txt [lines \
         [frame_line pp 1 230] [frame_line pp -1 -231]]] "*line 2*changes sign*"
+}
+
+case fullscale.clock_missing {
+    set codes [lines [frame_line pp 1 230] [frame_line pp 1 231]]
+    expect_failure fullscale [list codes.txt $codes clock_start.txt 1000\n] "*clock_end.txt is missing*"
+    expect_failure fullscale [list codes.txt $codes clock_end.txt 1000\n] "*clock_start.txt is missing*"
+}
+
+case fullscale.clock_garbled {
+    set codes [lines [frame_line pp 1 230] [frame_line pp 1 231]]
+    expect_failure fullscale [with_clock [list codes.txt $codes] 1000.2.5] "*start time*"
+    expect_failure fullscale [with_clock [list codes.txt $codes] 1000 ""] "*empty*"
+}
+
+case fullscale.clock_reversed {
+    set codes [lines [frame_line pp 1 230] [frame_line pp 1 231]]
+    expect_failure fullscale [with_clock [list codes.txt $codes] 1090 1000] "*ends before it starts*"
 }

@@ -35,7 +35,15 @@ dahcorr::post fullscale {
         error "codes.txt has no label twice, so repeatability cannot be measured"
     }
 
+    # Wall time of the transient over its nine frames, settling frame included
+    set start [number [lindex [read_lines [data_file clock_start.txt]] 1 0] "start time"]
+    set end [number [lindex [read_lines [data_file clock_end.txt]] 1 0] "end time"]
+    if {$end <= $start} {
+        error "the transient ends before it starts"
+    }
+
     return [list \
+        seconds_per_frame [format %.1f [expr {($end - $start) / 9.0}]] \
         fs_min_lsb [tcl::mathfunc::min {*}$signed] \
         fs_max_lsb [tcl::mathfunc::max {*}$signed] \
         repeat_lsb $repeat \
