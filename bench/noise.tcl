@@ -68,7 +68,7 @@ ryp yp_s yp 1k
 ryn yn_s yn 1k
 vhi hi 0 {dvdd}
 Xtail ib tail hi avdd 0 tail
-Xcell xp xn yp yn vgc vref tail top bal RST SHIFT INP INP STEER avdd 0 gilbert
+Xcell xp xn yp yn vgc vref tail top bal RST SHIFT INP INP STEER hi avdd 0 gilbert
 vtop top_s 0 VTOP
 rtop top_s top 1meg noisy=0
 "

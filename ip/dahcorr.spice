@@ -12,7 +12,7 @@
 
 * analog path
 Xtail ibias tail tail_on avdd avss tail
-Xcell xp xn yp yn vgc vref tail top bal rst shift inp_a inp_b steer avdd avss gilbert
+Xcell xp xn yp yn vgc vref tail top bal rst shift inp_a inp_b steer tail_on avdd avss gilbert
 Xdac top bal vref tie pull d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 avdd avss cdac
 Xpre top bal vref tie pull pre_en ibias outp outn avdd avss preamp
 Xlatch outp outn strobe cmp avdd avss latch

@@ -1,5 +1,5 @@
 * dahcorr floating-gate Gilbert cell
-.subckt gilbert xp xn yp yn vgc vref tail top bal rst shift inp_a inp_b steer avdd avss
+.subckt gilbert xp xn yp yn vgc vref tail top bal rst shift inp_a inp_b steer en avdd avss
 
 * Y pair, lower: 24 um2 each, its offset is multiplied by tanh(ax) at X zero
 XM1 sy1 gyp tail avss sg13_lv_nmos w=12u l=2u ng=2 as=1.8p ad=1.8p ps=15.6u pd=15.6u
@@ -51,6 +51,15 @@ XDB1P inpb_n inp_b avdd avdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.09p ad=0.09p p
 XDB1N inpb_n inp_b avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XDB2P inpb_p inpb_n avdd avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 XDB2N inpb_p inpb_n avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XDE1P en_n en avdd avdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XDE1N en_n en avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XDE2P en_p en_n avdd avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XDE2N en_p en_n avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+
+* bal parked at avdd while disabled
+* With the tail off, bal, the top plate and the hold are held only by leakage, and the
+* operating point at en low often fails to converge. The long device leaks little when off.
+XPARK bal en_p avdd avdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * gate reset to vgc: 1.5 um transmission gates, both halves near threshold at slow_cold
 XRXPN gxp rst_p vgc avss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u

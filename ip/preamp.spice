@@ -31,8 +31,9 @@ XTN hold tieon bal avss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=
 XTP hold tieb bal avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Hold to vref
-XPN hold pullon vref avss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XPP hold pullb vref avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* About 35 kohm at slow_cold, so the hold reaches vref in one clock.
+XPN hold pullon vref avss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPP hold pullb vref avdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Input pair
 * 4 um2 per device, about 2 mV sigma of pair offset; a wider pair puts more
@@ -40,9 +41,10 @@ XPP hold pullb vref avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps
 XM1 outn top common avss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM2 outp hold common avss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Triode loads, about 380 kOhm at 1 uA, gain about 8, outputs near 0.82 V
-XL1 outn avss avdd avdd sg13_lv_pmos w=0.3u l=8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XL2 outp avss avdd avdd sg13_lv_pmos w=0.3u l=8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Load resistors, 300 kOhm of rhigh: gain about 8 at 1 uA, outputs 0.3 V below avdd
+* A triode PMOS load saturates near 1 uA at slow_cold and lets the outputs fall to the tail.
+XL1 outn avdd avss rhigh w=0.5e-6 l=100e-6
+XL2 outp avdd avss rhigh w=0.5e-6 l=100e-6
 
 * Output capacitors, 50 fF
 * They hold the latch's kickback below the level that pushes the pair into triode.
@@ -52,16 +54,12 @@ XCN outn avss cap_cmim w=5.8u l=5.8u
 * Power switch
 XS common penon tail avss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Tail, four copies of the channel tail's output branch on its gate node nbias,
-* 4 x 500 nA = 2 uA. The wide upper device cascodes the long lower one, as in
-* the tail block, so the copies match the tail and need about 0.2 V.
-XTC1 tail nbias tx1 avss sg13_lv_nmos w=20u l=1u ng=2 as=3.0p ad=3.0p ps=32u pd=32u
-XTB1 tx1 nbias avss avss sg13_lv_nmos w=4u l=8u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XTC2 tail nbias tx2 avss sg13_lv_nmos w=20u l=1u ng=2 as=3.0p ad=3.0p ps=32u pd=32u
-XTB2 tx2 nbias avss avss sg13_lv_nmos w=4u l=8u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XTC3 tail nbias tx3 avss sg13_lv_nmos w=20u l=1u ng=2 as=3.0p ad=3.0p ps=32u pd=32u
-XTB3 tx3 nbias avss avss sg13_lv_nmos w=4u l=8u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XTC4 tail nbias tx4 avss sg13_lv_nmos w=20u l=1u ng=2 as=3.0p ad=3.0p ps=32u pd=32u
-XTB4 tx4 nbias avss avss sg13_lv_nmos w=4u l=8u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* Tail, four single devices on the channel tail's gate node nbias, about 2 uA
+* They stay in weak inversion and need only 0.1 V, because at slow_cold bal
+* leaves the pair's sources near 0.15 V.
+XT1 tail nbias avss avss sg13_lv_nmos w=4u l=10u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XT2 tail nbias avss avss sg13_lv_nmos w=4u l=10u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XT3 tail nbias avss avss sg13_lv_nmos w=4u l=10u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XT4 tail nbias avss avss sg13_lv_nmos w=4u l=10u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 .ends preamp

@@ -402,6 +402,14 @@ proc ::dahcorr::read_codes {path} {
     return $frames
 }
 
+proc ::dahcorr::single_code {path} {
+    set frames [read_codes $path]
+    if {[llength $frames] != 1} {
+        return -code error "[file tail $path] has [llength $frames] frames, one expected"
+    }
+    return [dict get [lindex $frames 0] code]
+}
+
 # Post-script wrapper
 
 proc ::dahcorr::post {name body} {

@@ -43,12 +43,15 @@ for {set i 0} {$i < 10} {incr i} {
 }
 
 puts $out "\n* top plate: tied to bal, or pulled to vref below the balance level"
+puts $out "* At slow_cold both halves sit near threshold at 0.5 to 0.6 V. The pull gate is"
+puts $out "* under 6 kohm there, so the top plate reaches vref in one clock from any code;"
+puts $out "* the tie gate, about 12 kohm, is small beside the mirror diodes."
 driver $out T tie
 driver $out P pull
-mos $out XTBN top tie_p bal avss nmos 1 0.13
-mos $out XTBP top tie_n bal avdd pmos 2 0.13
-mos $out XTVN top pull_p vref avss nmos 1 0.13
-mos $out XTVP top pull_n vref avdd pmos 2 0.13
+mos $out XTBN top tie_p bal avss nmos 4 0.13
+mos $out XTBP top tie_n bal avdd pmos 8 0.13
+mos $out XTVN top pull_p vref avss nmos 12 0.13
+mos $out XTVP top pull_n vref avdd pmos 24 0.13
 
 puts $out "\n* wire load estimates"
 puts $out "CWTOP top avss 150f"

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, and
+each finding below came with a worked failing case. A second reading of the
+plan added case S1. The table keeps the failing case, its severity, what was
+done about it and the test or run that covers it. Rows of our own are in
+``signoff/dahcorr.toml``; rows of the specification are in its limits file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - During reset the top plate, hold and bal are one node pulled down only
+       by the 500 nA tail. After enable it starts near avdd, so the first
+       window starts with M8 almost out of saturation and reads about a third
+       low, and same-sign frames in a row drift by charge left behind.
+     - serious
+     - At k = 60 the top plate and hold are pulled to vref for one clock and
+       then tied to bal, so the mirror diodes bring them to the same level in
+       every frame. The first frame after en rises asserts no valid.
+     - ``fullscale`` puts the first valid code right after enable and two
+       same-sign frames after each other; own row ``fullscale_repeat``.
+   * - R2
+     - The control logic had no reset, so in a four-state simulation the
+       counter, code and valid never leave X, and in silicon valid can pulse
+       with a random code after power-up.
+     - serious
+     - en low clears the counter, SAR register, code, valid and the sampled
+       range on the next clock edge (``rtl/dahcorr_ctrl.sv``). Every channel
+       bench starts with en low.
+     - ``logic_reset`` row, pending until the Icarus bench exists.
+   * - R3
+     - An NMOS-only reset switch to vgc is in subthreshold at slow_cold, so
+       gates started 0.2 V off need tens of frames to settle and switch
+       mismatch leaves a large offset, which an operating point hides.
+     - serious
+     - Every analog switch is a transmission gate. The gate reset switches are
+       1.5 um wide (see ``doc/failures.md``).
+     - Own row ``gate_reset`` at every corner; planted fault
+       ``tests/faults/nmos_reset_switch.patch`` must fail it.
+   * - R4
+     - Upward headroom was not budgeted. M8 leaves saturation at VSG - 4 UT
+       above bal, which at fast_hot left little room over a full-scale swing.
+     - serious
+     - Both directions are budgeted, and M7 and M8 are long (4 um by 10 um) to
+       keep VSG up at fast_hot.
+     - ``fullscale`` and ``linearity`` print the top-plate swing and M8's VSD
+       at the end of the window at every corner.
+   * - R5
+     - Make-before-break steering at k = 48 shares the signal with bal and,
+       for a negative product, drives the diodes hard during the overlap, a
+       sign-dependent loss of about 3%.
+     - moderate
+     - Both steering edges break before make, from NOR gates with slow
+       inverters in the cell.
+     - ``correlation_gain`` and the full-scale rows; ``model_agreement`` once
+       the model exists.
+   * - R6
+     - With C1/CT = 0.22 the tanh alone at slow_cold gave about 2.3%, so the
+       nonlinearity sum passed 3%.
+     - moderate
+     - The X dividers are at C1/CT = 0.20 with Cu kept near 14 fF.
+     - ``nonlinearity`` row at every corner.
+   * - R7
+     - The noise estimate left out the bcs capacitor corner at fast_hot, and
+       the stretch figure passed 300 uV.
+     - moderate
+     - The estimate takes the corner's capacitances. The Y dividers were later
+       raised to C1/CT = 0.28 for more transconductance (see
+       ``doc/failures.md``).
+     - ``noise`` and ``noise_stretch`` rows at every corner.
+   * - R8
+     - The CPU budget counted far fewer frames than the benches need, and 30
+       offset samples in one process would take half an hour alone.
+     - moderate
+     - Every offset sample is its own run. The frame time is printed, and the
+       budget is recounted under S1.
+     - ``fullscale.seconds_per_frame``; the CI wall time in the README.
+   * - R9
+     - With avdd at 1.32 V and dvdd at 1.08 V, PMOS switch gates driven from
+       dvdd sit just above a high top plate and leak a sign-dependent current.
+     - moderate
+     - Every analog switch gate is driven by inverters on avdd inside its
+       block.
+     - A crossing run with dvdd at 1.08 V and avdd at 1.32 V at fast and 70 C,
+       outside CI. It has not been run yet and is on the pending list.
+   * - S1
+     - A bench that reads only the first frame after en rises reads the
+       settling frame. The tail has had 3.5 us to pull the 17 pF node down
+       from avdd, M8 starts with little VSD, and the code can hide a real
+       offset of the other sign.
+     - serious
+     - Every whole-channel bench starts with one unmeasured settling frame and
+       reads codes only where valid is high; the code reader fails on a frame
+       with valid low. An offset sample is two frames, and CI now runs about
+       108 whole-channel frames (27 full-scale, 60 offset, 12 correlation,
+       6 for the default frame, 3 power) and 33 linearity windows.
+     - ``offset``, ``frame``, ``fullscale`` and ``correlation``; the
+       valid-low cases of the post-script tests (``fullscale.valid_low``).

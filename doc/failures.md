@@ -9,3 +9,19 @@ The reset bench (`reset`, slow_cold) left the gates 46 mV from vgc after four cl
 ## Noise over the limit at fast_hot
 
 With both dividers at C1/CT = 0.2, the noise bench gave 404.6 uV at fast_hot against the 400 uV limit (tt: 271 uV). At 70 C the Y pair's tanh(ay) and the slope factor both fall, so the cell's transconductance was a third lower than at tt while the shot noise stayed. Y does not enter the X nonlinearity, so the Y dividers were raised to C1/CT = 0.28 (smaller C2, and a smaller shift capacitor to keep the 0.11 V level shift). The same bench then gave 356.3 uV at fast_hot.
+
+## Preamplifier tail far above its 2 uA
+
+The first preamplifier tail was four 10 um by 2 um devices on the tail mirror's gate node. That node is the gate of a self-cascoded pair (a wide 1 um device over a long 8 um one), so a single short device on it carries tens of microamperes. The preamplifier outputs sat near 0 V, the pair ran in strong inversion, and the 1 pF hold dropped 69 mV when the preamplifier was powered, so the whole-channel offset run read 511. The tail became copies of the mirror's output branch on the same node, which gave 2 uA and a hold step of 3.2 mV.
+
+## Hold step at preamplifier power-up
+
+With the tail fixed, the hold still fell 3.2 mV at power-up against 0.2 mV on the top plate, because the pair's gate charge rises when its channel forms and the hold is 15 times smaller than the top plate. That is about 6 LSB of offset. The pair was cut to 4 um by 1 um and the hold raised to 2 pF, which gives 0.68 mV on the hold and 0.09 mV on the top plate in a preamplifier-only run at tt, about 1.2 LSB.
+
+## Preamplifier outputs collapse at slow_cold
+
+Every correlation code at slow_cold was -512. At 1.08 V and 0 C, bal sits at 0.57 V, the triode PMOS loads saturated below 1 uA, and the cascoded tail copies had no room under the pair, so both outputs fell to 0.09 V and the latch always saw the same input. The loads became 300 kOhm rhigh resistors and the tail four single long devices in weak inversion, which need about 0.1 V. In a preamplifier and latch run with the top plate ramped slowly through the hold level, every trial then took the right sign down to inputs of 22 to 44 uV at slow_cold, tt and fast_hot.
+
+## Operating point lost with the channel disabled
+
+One offset sample of 30 (seed 12), and then the full-scale run at slow_cold, stopped with 'timestep too small' in the operating point after gmin and source stepping failed. With en low the tail is off, so bal, the top plate and the hold were held only by leakage, and the node voltages went to NaN. The cell now parks bal at avdd through a PMOS while en is low, which defines the node (and matches the state that the settling frame starts from), and the whole-channel benches start their transient from zero with the supplies on (uic), so no operating point of the disabled channel is needed.

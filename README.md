@@ -1,0 +1,84 @@
+# dahcorr
+
+dahcorr is a four-quadrant correlating converter for the sensor port of a low-power microcontroller, on IHP SG13G2. A subthreshold floating-gate Gilbert cell multiplies a sensor signal X by an excitation reference Y. The product current is integrated for 20 us directly on the top plate of a 10-bit capacitive DAC, and a SAR converts the stored charge into a signed code. A conversion takes one frame of 64 clocks at 2 MHz, so a code arrives every 32 us, and the analog blocks draw about 2 uW at typical.
+
+```
+ xp,xn ─[C1a|C1b range sw]─┐                         ┌──────────── cdac ───────────┐
+ yp,yn ─[C1a|C1b range sw]─┤ gilbert                 │ 512..1 Cu + dummy, bottom    │
+ vgc   ─[reset sw, C2]─────┤ 3 FG pairs, PMOS mirror ├─ out ─► top plate ◄─ d[9:0]  │
+ vref  ─[input plates]─────┤ steer: out ↔ bal        │ top ← vref, then ← bal       │
+                           └──────┬─────────── bal ──┴──────────────┬──────────────┘
+ ibias ─► tail (cascoded 1:1) ────┘                 top, hold(bal) ─► preamp ─► latch
+ clk,en,range ─► ctrl (SystemVerilog SAR and frame timing) ─► switches, d[9:0], code[9:0], valid
+```
+
+Each input reaches its floating gate only through a capacitor divider, so C1/CT scales the tanh argument down and widens the linear range. Switching part of C1 gives both inputs two ranges, ±150 mV and ±600 mV differential peak. The cell's output is steered to the top plate for exactly 40 clocks and to the balance node bal otherwise. The comparator is a StrongARM latch behind a preamplifier that is powered only during the ten trials and compares the top plate with a 2 pF hold sampled from bal when the top plate is released.
+
+## Results
+
+The last whole run of `signoff run signoff/dahcorr.toml` gave the figures below. Every figure is from the schematic (no block is drawn yet), in ngspice with the kit's models.
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| avdd, avss | supply | Analog supply, 1.08 to 1.32 V, 0 to 70 C |
+| dvdd, dvss | supply | Control logic and its output buffers, same range as avdd |
+| xp, xn | analog in | X, differential peak 150 mV (low range) or 600 mV (high range), common mode 0.5 V ± 0.1 V |
+| yp, yn | analog in | Y, same ranges and common mode as X |
+| ibias | analog in | Tail bias, 500 nA into the pin |
+| vgc | analog in | Floating-gate reset voltage, 0.55 V |
+| vref | analog in | DAC reference and input-plate reset level, 0.5 V |
+| clk | digital in | 2 MHz, 50% duty |
+| en | digital in | Enable. Low clears the control logic on the next clock edge, holds every switch in reset, turns the tail and preamplifier off and parks bal at avdd. It must be low for at least one clock after power-up. |
+| range | digital in | 0 for ±150 mV, 1 for ±600 mV, sampled at clock 0 of a frame |
+| code[9:0] | digital out | Two's complement, positive when X·Y > 0, updated at clock 59 |
+| valid | digital out | High for clock 59 of each enabled frame, except the first frame after en rises, which only settles the bias |
+
+## Frame
+
+Clock k counts 0 to 63, and every control change happens on a rising edge.
+
+| k | State |
+|---|---|
+| 0 to 3 | Reset: floating gates at vgc, input plates at vref, output, top plate and hold tied to bal, DAC at midscale |
+| 4 to 6 | Reset switches open, Y gates shifted down by about 0.11 V, input plates moved to the pins |
+| 7 | Top plate and hold released from bal |
+| 8 to 47 | Window: the output is steered to the top plate |
+| 48 | Output back to bal, break before make, preamplifier on |
+| 49 to 58 | Ten trials, sign bit first; the DAC moves on the rising edge and the latch fires on the falling edge |
+| 59 | Code and valid updated, preamplifier off |
+| 60 | DAC to midscale, top plate and hold pulled to vref |
+| 61 to 63 | Top plate and hold tied to bal again, so the mirror diodes bring them to the same level in every frame |
+
+## Using it
+
+The project needs the `signoff` command of this machine, ngspice with Verilator (`ngspice vlnggen`), Tcl with tcllib, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`.
+
+To convert one frame at typical, with X at +75 mV and Y at +150 mV in the low range:
+
+    make frame
+
+It builds the control logic, runs a settling frame and one conversion, and prints `code = N` among the bench's figures. To run the tests, which build everything from source, run the known-answer tests of the measurement code and then the whole sign-off:
+
+    make check
+
+CI runs `.ci/run`, which installs what it needs and calls `make check`.
+
+## Layout of the project
+
+| Path | Contents |
+|---|---|
+| `ip/` | One block a file: `gilbert`, `tail`, `cdac` (typed out by `tools/gen_cdac.tcl`), `preamp`, `latch`, the control wrapper `ctrl` and the channel `dahcorr` |
+| `rtl/` | Control logic in SystemVerilog and its d_cosim wrapper |
+| `bench/` | ngspice decks and the noise command bench |
+| `tcl/` | Measurement code used by the benches' post scripts |
+| `tests/` | Known-answer tests of the measurement code, their inputs and the planted fault |
+| `signoff/` | Sign-off configuration, the copy of the locked limits and the pending list |
+| `doc/` | Design review and design failures |
+
+## Not built yet
+
+The common-centroid layout of the cell and its extraction, the real-number model, the logic bench in Icarus and the OpenROAD flow of the control logic are not built yet. Their rows and faults are on the pending list, with every row that is not met.
