@@ -3,15 +3,18 @@
 .include ../ip/dahcorr.spice
 .param vgc=0.55 vcm=0.5
 
-* supplies
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
+* supplies and references ramp up over 200 ns
+* The operating point is then taken with everything at zero. With en low the tail
+* is off, and an operating point of the powered, disabled channel often fails to
+* converge under mismatch and at slow_cold.
+vavdd avdd 0 pwl(0 0 200n {vdd})
+vdvdd dvdd 0 pwl(0 0 200n {dvdd})
 
 * host references: vref and vgc from buffers with decoupling, bias from a current source
-vref_src vref_s 0 {vref}
+vref_src vref_s 0 pwl(0 0 200n {vref})
 rref vref_s vref 50
 cref vref 0 100p
-vgc_src vgc_s 0 {vgc}
+vgc_src vgc_s 0 pwl(0 0 200n {vgc})
 rgc vgc_s vgc 1k
 cgc vgc 0 100p
 iib dvdd ib {ibias}

@@ -13,9 +13,7 @@ vrange range_s 0 0
 
 .control
 save v(dvdd) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-* Start from zero with the supplies on: the operating point of the disabled channel
-* often fails to converge at slow_cold, and en stays low for two clocks anyway.
-tran 10n 127.5u uic
+tran 10n 127.5u
 
 * frames 1 to 3, middle of k = 59
 let frame = 1

@@ -13,9 +13,7 @@ vrange range_s 0 pwl(0u 0 160.25u 0 160.255u {dvdd})
 .control
 save v(avdd) v(dvdd) v(xdut.top) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 shell date +%s.%N | tee clock_start.txt
-* Start from zero with the supplies on: the operating point of the disabled channel
-* often fails to converge at slow_cold, and en stays low for two clocks anyway.
-tran 10n 287.5u uic
+tran 10n 287.5u
 shell date +%s.%N | tee clock_end.txt
 
 * Codes are read in the middle of k = 59, the top plate at k = 7.5 and k = 47.9.

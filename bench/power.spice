@@ -14,9 +14,7 @@ rbias_value bias_value 0 1meg
 
 .control
 save v(avdd) v(vref) v(vgc) v(bias_value) i(vavdd) i(vref_src) i(vgc_src) v(valid)
-* Start from zero with the supplies on: the operating point of the disabled channel
-* often fails to converge at slow_cold, and en stays low for two clocks anyway.
-tran 10n 97.25u uic
+tran 10n 97.25u
 
 * frames 1 and 2, after the settling frame
 let from = 1.25e-6 + 32e-6

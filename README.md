@@ -61,7 +61,7 @@ To convert one frame at typical, with X at +75 mV and Y at +150 mV in the low ra
 
     make frame
 
-It builds the control logic, runs a settling frame and one conversion, and prints `code = N` among the bench's figures. To run the tests, which build everything from source, run the known-answer tests of the measurement code and then the whole sign-off:
+It builds the control logic, runs a settling frame and one conversion of the whole channel on transistors, and prints the bench's figures on one line, ending with the signed code (`code=164` in the run below). To run the tests, which build everything from source, run the known-answer tests of the measurement code and then the whole sign-off:
 
     make check
 

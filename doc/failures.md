@@ -24,4 +24,4 @@ Every correlation code at slow_cold was -512. At 1.08 V and 0 C, bal sits at 0.5
 
 ## Operating point lost with the channel disabled
 
-One offset sample of 30 (seed 12), and then the full-scale run at slow_cold, stopped with 'timestep too small' in the operating point after gmin and source stepping failed. With en low the tail is off, so bal, the top plate and the hold were held only by leakage, and the node voltages went to NaN. The cell now parks bal at avdd through a PMOS while en is low, which defines the node (and matches the state that the settling frame starts from), and the whole-channel benches start their transient from zero with the supplies on (uic), so no operating point of the disabled channel is needed.
+One offset sample of 30 (seed 12), and then the full-scale run at slow_cold, stopped with 'timestep too small' in the operating point after gmin and source stepping failed. With en low the tail is off, so bal, the top plate and the hold were held only by leakage, and the node voltages went to NaN. The cell now parks bal at avdd through a PMOS while en is low, which defines the node and matches the state that the settling frame starts from. Starting the transient without an operating point (uic) then failed at the first time point in 4 of 30 offset samples, because the supplies stepped onto uncharged nodes. The channel benches now ramp the supplies and references up from zero over 200 ns, so the operating point is the trivial one at zero and the channel powers up as it would on the board.
