@@ -16,9 +16,23 @@ Each input reaches its floating gate only through a capacitor divider, so C1/CT 
 
 ## Results
 
-The last whole run of `signoff run signoff/dahcorr.toml` gave the figures below. Every figure is from the schematic (no block is drawn yet), in ngspice with the kit's models.
+The figures below are from the whole run `signoff run signoff/dahcorr.toml` of commit 570645b on 2026-12-24, which ended SIGNOFF OPEN. Every figure is from the schematic (no block is drawn yet), simulated in ngspice with the kit's models; the offset row uses the kit's mismatch models with fixed seeds.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| Full-scale product, least signed code of 8 (LSB) | at least 120 | 278 | 284 | 248 | met |
+| Full-scale product, greatest signed code of 8 (LSB) | at most 420 | 308 | 324 | 280 | met |
+| Nonlinearity, low range (% of full scale) | at most 3 | 1.61 | 1.59 | 1.30 | met |
+| Noise at X, estimate from .noise and kT/C (uV rms) | at most 400 | 242 | 207 | 356 | met |
+| Noise at X, stretch (uV rms) | at most 300 | 242 | 207 | 356 | missed at fast_hot (stretch) |
+| Offset, 30 mismatch samples, mean and 3 sigma (LSB) | ±60 | -22.2 to 45.5 | | | met |
+| Analog power at 31.25 kS/s (uW) | at most 2.5 | 1.955 | | | met |
+| In-phase 50 kHz sines over the DC full scale | 0.42 to 0.58 | 0.537 | 0.545 | 0.540 | met |
+| Quadrature 50 kHz sines over the DC full scale | at most 0.05 | 0.036 | | | met |
+| Repeat of same-sign full-scale frames (LSB, own row) | at most 4 | 0 | 0 | 0 | met |
+| Floating gate from vgc after reset (mV, own row) | at most 1 | 0.00 | 0.26 | 0.00 | met |
+
+The offset samples have a mean of 11.6 LSB and a sigma of 11.3 LSB. Most of the mean comes from the top plate's recovery. In a debug run of the offset deck at tt, on an earlier revision of the preamplifier and switches, the top plate was released about 19 mV below the level that bal then settled to, so M8 carried about 2% more than M7 through the window and the top plate rose by 10 LSB with the inputs at zero. The full-scale bench also prints the top-plate swing at the end of the window (146, 150 and 133 mV at tt, slow_cold and fast_hot), M8's least VSD there (320, 366 and 268 mV) and the wall time of a frame (40 s on one thread, with eight runs sharing the machine). The spec checks of this run took 613 s of wall time on 8 cores. The model, logic and flow rows are not measured yet and stand on the pending list.
 
 ## Ports
 
@@ -61,7 +75,7 @@ To convert one frame at typical, with X at +75 mV and Y at +150 mV in the low ra
 
     make frame
 
-It builds the control logic, runs a settling frame and one conversion of the whole channel on transistors, and prints the bench's figures on one line, ending with the signed code (`code=164` in the run below). To run the tests, which build everything from source, run the known-answer tests of the measurement code and then the whole sign-off:
+It builds the control logic, runs a settling frame and one conversion of the whole channel on transistors, and prints the bench's figures on one line, ending with the signed code. On commit 570645b it printed `code=164` (schematic, tt), about half of the positive full-scale code of 308, as the halved X input should give. To run the tests, which build everything from source, run the known-answer tests of the measurement code and then the whole sign-off:
 
     make check
 
