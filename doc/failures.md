@@ -25,3 +25,7 @@ Every correlation code at slow_cold was -512. At 1.08 V and 0 C, bal sits at 0.5
 ## Operating point lost with the channel disabled
 
 One offset sample of 30 (seed 12), and then the full-scale run at slow_cold, stopped with 'timestep too small' in the operating point after gmin and source stepping failed. With en low the tail is off, so bal, the top plate and the hold were held only by leakage, and the node voltages went to NaN. The cell now parks bal at avdd through a PMOS while en is low, which defines the node and matches the state that the settling frame starts from. Starting the transient without an operating point (uic) then failed at the first time point in 4 of 30 offset samples, because the supplies stepped onto uncharged nodes. The channel benches now ramp the supplies and references up from zero over 200 ns, so the operating point is the trivial one at zero and the channel powers up as it would on the board.
+
+## Same-sign frames differ by 12 LSB at slow_cold
+
+The full-scale run at slow_cold (`signoff sim`, schematic) gave a repeat error of 12 LSB, and the top plate's level at release moved by 19 mV from frame to frame. The CDAC's pull switch to vref was 1 um and 2 um, which is 15 to 50 kOhm at slow_cold between 0.45 and 0.6 V, so in one clock it could not bring the 15 pF top plate to vref from every code, and the next frame started from a level that depended on the last one. The generator now types out a 12 um and 24 um pull gate (under 6 kOhm there), a 4 um and 8 um tie gate, and a 2 um and 4 um pull gate for the hold. The same run then gave 0 LSB, and the whole run on commit 570645b gave 0 LSB at every corner.
