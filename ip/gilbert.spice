@@ -58,7 +58,8 @@ XDE2N en_p en_n avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=
 
 * bal parked at avdd while disabled
 * With the tail off, bal, the top plate and the hold are held only by leakage, and the
-* operating point at en low often fails to converge. The long device leaks little when off.
+* operating point at en low often fails to converge. A PMOS alone serves, as it switches
+* to avdd, and its long channel leaks little when off.
 XPARK bal en_p avdd avdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * gate reset to vgc: 1.5 um transmission gates, both halves near threshold at slow_cold

@@ -22,7 +22,7 @@ XEI4 penon penb avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 
 * Hold capacitor, 2 pF
 * The pair's gate charge rises when the preamp is powered, and 2 pF keeps the
-* step it leaves on the hold near 0.8 mV, against 0.1 mV on the top plate.
+* step it leaves on the hold near 0.85 mV at tt, against 0.11 mV on the top plate.
 XCH hold avss cap_cmim w=36.5u l=36.5u
 
 * Hold to bal
@@ -31,7 +31,7 @@ XTN hold tieon bal avss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=
 XTP hold tieb bal avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Hold to vref
-* About 35 kohm at slow_cold, so the hold reaches vref in one clock.
+* 22 kohm at worst at slow_cold, so the hold reaches vref in one clock.
 XPN hold pullon vref avss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPP hold pullb vref avdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -41,7 +41,7 @@ XPP hold pullb vref avdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.6
 XM1 outn top common avss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM2 outp hold common avss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Load resistors, 300 kOhm of rhigh: gain about 8 at 1 uA, outputs 0.3 V below avdd
+* Load resistors, 300 kOhm of rhigh: gain about 6 at 1 uA, outputs 0.34 V below avdd
 * A triode PMOS load saturates near 1 uA at slow_cold and lets the outputs fall to the tail.
 XL1 outn avdd avss rhigh w=0.5e-6 l=100e-6
 XL2 outp avdd avss rhigh w=0.5e-6 l=100e-6
@@ -56,7 +56,7 @@ XS common penon tail avss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.6
 
 * Tail, four single devices on the channel tail's gate node nbias, about 2 uA
 * They stay in weak inversion and need only 0.1 V, because at slow_cold bal
-* leaves the pair's sources near 0.15 V.
+* leaves the pair's sources near 0.25 V.
 XT1 tail nbias avss avss sg13_lv_nmos w=4u l=10u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XT2 tail nbias avss avss sg13_lv_nmos w=4u l=10u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XT3 tail nbias avss avss sg13_lv_nmos w=4u l=10u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u

@@ -32,7 +32,7 @@ for {set i 0} {$i < 10} {incr i} {
 puts $out "XCDUMMY top avss cap_cmim w=${unit_um}u l=${unit_um}u"
 
 puts $out "\n* bottom plates: d high puts the plate at vref"
-puts $out "* switch width follows the group down to 0.3 um; the MSB's 4 um keeps it near 1 kohm"
+puts $out "* switch width follows the group down to 0.3 um; the MSB's 4 um is about 1 kohm at tt and up to 9 kohm at slow_cold"
 for {set i 0} {$i < 10} {incr i} {
     set wn [expr {max(0.3, 4.0 / (1 << (9 - $i)))}]
     set wp [expr {2 * $wn}]
@@ -44,8 +44,8 @@ for {set i 0} {$i < 10} {incr i} {
 
 puts $out "\n* top plate: tied to bal, or pulled to vref below the balance level"
 puts $out "* At slow_cold both halves sit near threshold at 0.5 to 0.6 V. The pull gate is"
-puts $out "* under 6 kohm there, so the top plate reaches vref in one clock from any code;"
-puts $out "* the tie gate, about 12 kohm, is small beside the mirror diodes."
+puts $out "* 11 kohm at worst there and 1 kohm at vref, so the top plate reaches vref in one"
+puts $out "* clock from any code; the tie gate, 9 kohm at worst, is small beside the diodes."
 driver $out T tie
 driver $out P pull
 mos $out XTBN top tie_p bal avss nmos 4 0.13

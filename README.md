@@ -1,6 +1,6 @@
 # dahcorr
 
-dahcorr is a four-quadrant correlating converter for the sensor port of a low-power microcontroller, on IHP SG13G2. A subthreshold floating-gate Gilbert cell multiplies a sensor signal X by an excitation reference Y. The product current is integrated for 20 us directly on the top plate of a 10-bit capacitive DAC, and a SAR converts the stored charge into a signed code. A conversion takes one frame of 64 clocks at 2 MHz, so a code arrives every 32 us, and the analog blocks draw about 2 uW at typical.
+dahcorr is a four-quadrant correlating converter for the sensor port of a low-power microcontroller, on IHP SG13G2. A subthreshold floating-gate Gilbert cell multiplies a sensor signal X by an excitation reference Y. The product current is integrated for 20 us directly on the top plate of a 10-bit capacitive DAC, and a SAR converts the stored charge into a signed code. A conversion takes one frame of 64 clocks at 2 MHz, so a code arrives every 32 us, and the analog blocks drew 1.96 uW at typical in the run of the table below.
 
 ```
  xp,xn ─[C1a|C1b range sw]─┐                         ┌──────────── cdac ───────────┐

@@ -16,7 +16,7 @@ The first preamplifier tail was four 10 um by 2 um devices on the tail mirror's 
 
 ## Hold step at preamplifier power-up
 
-With the tail fixed, the hold still fell 3.2 mV at power-up against 0.2 mV on the top plate, because the pair's gate charge rises when its channel forms and the hold is 15 times smaller than the top plate. That is about 6 LSB of offset. The pair was cut to 4 um by 1 um and the hold raised to 2 pF, which gives 0.68 mV on the hold and 0.09 mV on the top plate in a preamplifier-only run at tt, about 1.2 LSB.
+With the tail fixed, the hold still fell 3.2 mV at power-up against 0.2 mV on the top plate, because the pair's gate charge rises when its channel forms and the hold is 15 times smaller than the top plate. That is about 6 LSB of offset. The pair was cut to 4 um by 1 um and the hold raised to 2 pF, which gave 0.68 mV on the hold and 0.09 mV on the top plate in a preamplifier-only run at tt, about 1.2 LSB. With the resistor loads that came next, the same run gives 0.85 mV and 0.11 mV, about 1.6 LSB.
 
 ## Preamplifier outputs collapse at slow_cold
 
