@@ -30,20 +30,48 @@ $(CTRL_BUILD)/dahcorr_ctrl.so: $(CTRL_SOURCES)
 	mv "$${libraries[0]}" $@
 
 .PHONY: all cdac test signoff check frame clean
-all: ctrl cdac
+all: ctrl cdac layout
 
 # The CDAC netlist is typed out by its generator
 cdac: ip/cdac.spice
 ip/cdac.spice: tools/gen_cdac.tcl
 	tclsh tools/gen_cdac.tcl $@
 
+# Gilbert core layout from the kit's Magic generators. Magic exits 0 after a script
+# error, so the GDS is removed first and must exist afterwards.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+layout: build/layout/gilbert_core.gds
+build/layout/gilbert_core.gds: layout/gilbert_core.tcl ip/gilbert_core.spice
+	@command -v magic >/dev/null || { echo "error: magic not found" >&2; exit 1; }
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gilbert_core.tcl < /dev/null \
+		> build/layout/gilbert_core.log 2>&1
+	@test -s $@ || { cat build/layout/gilbert_core.log >&2; echo "error: magic wrote no $@" >&2; exit 1; }
+
 # Measurement code, known-answer tests
 test:
 	tclsh tests/run.tcl
 
-# Every row at every corner, with mismatch where a row asks for it
+# Every configuration in signoff/, each run whole. Each verdict must be PASS, or OPEN
+# with every failure on the pending list.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
-	signoff run signoff/dahcorr.toml
+	@mkdir -p build
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config 2>&1 | tee build/signoff-$$name.log || true; \
+		verdict=$$(tail -n 1 build/signoff-$$name.log); \
+		case "$$verdict" in \
+			"SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+			*) echo "error: $$config ended \"$$verdict\"" >&2; status=1 ;; \
+		esac; \
+	done; \
+	for config in $(CONFIGS); do \
+		echo "$$config: $$(tail -n 1 build/signoff-$$(basename $$config .toml).log)"; \
+	done; \
+	exit $$status
 
 check: all test signoff
 

@@ -29,7 +29,7 @@ proc run_deck {dir name text} {
     }
     set log [read [set in [open [file join $dir $name.log]]]]
     close $in
-    if {[regexp -line {^.*([Ee]rror|no such vector|failed).*$} $log line]} {
+    if {[regexp -line {^.*([Ee]rror|no such vector|failed|redefinition).*$} $log line]} {
         puts stderr "noise: $name.log: $line"
         exit 1
     }
@@ -59,16 +59,21 @@ cgc vgc 0 100p
 iib avdd ib {ibias}
 rib ib 0 1g
 vxc xc 0 $vcm
-vxd xp_s xc dc 0 ac 0
+vxd xd 0 dc 0 ac 0
+exp xp_s xc xd 0 0.5
+exn xn_s xc xd 0 -0.5
 rxp xp_s xp 1k
-rxn xc xn 1k
+rxn xn_s xn 1k
 vyp yp_s 0 [expr {$vcm + $ypeak / 2}]
 vyn yn_s 0 [expr {$vcm - $ypeak / 2}]
 ryp yp_s yp 1k
 ryn yn_s yn 1k
 vhi hi 0 {dvdd}
 Xtail ib tail hi avdd 0 tail
-Xcell xp xn yp yn vgc vref tail top bal RST SHIFT INP INP STEER hi avdd 0 gilbert
+Xcore gxp gxn gyp gyn pxpa pxpb pxna pxnb pypa pypb pyna pynb psh vgc vcas pcas tail out bal
++ avdd 0 gilbert_core
+Xswitch xp xn yp yn vgc vref gxp gxn gyp gyn pxpa pxpb pxna pxnb pypa pypb pyna pynb psh vcas pcas
++ top out bal RST SHIFT INP INP STEER hi avdd 0 gilbert_switch
 vtop top_s 0 VTOP
 rtop top_s top 1meg noisy=0
 "
@@ -82,40 +87,47 @@ vinp inp 0 pwl(0 0 3u 0 3.005u {dvdd})
 vstr steer 0 pwl(0 0 4u 0 4.005u {dvdd})
 .control
 tran 5n 5u
-meas tran gxp find v(xcell.gxp) at=4.9u
-meas tran gxn find v(xcell.gxn) at=4.9u
-meas tran gyp find v(xcell.gyp) at=4.9u
-meas tran gyn find v(xcell.gyn) at=4.9u
+meas tran gxp find v(gxp) at=4.9u
+meas tran gxn find v(gxn) at=4.9u
+meas tran gyp find v(gyp) at=4.9u
+meas tran gyn find v(gyn) at=4.9u
+meas tran vcas find v(vcas) at=4.9u
 meas tran vbal find v(bal) at=4.9u
 .endc
 .end
 "
 set log [run_deck $dir noise_frame "* noise bench, frame to the window\n$frame"]
-foreach gate {gxp gxn gyp gyn vbal} {
+foreach gate {gxp gxn gyp gyn vcas vbal} {
     set level($gate) [value_of $log $gate]
 }
 
-# Step 2: the same cell held at those levels by noiseless 10 Gohm resistors
+# Step 2: the same cell with its gates and cascode bias held at those levels by noiseless
+# 10 Gohm resistors
 set held [string map [list RST 0 SHIFT hi INP hi STEER hi VTOP $level(vbal)] $circuit]
-foreach gate {gxp gxn gyp gyn} {
+foreach gate {gxp gxn gyp gyn vcas} {
     append held "vhold_$gate hold_$gate 0 $level($gate)\n"
-    append held "rhold_$gate hold_$gate xcell.$gate 10g noisy=0\n"
+    append held "rhold_$gate hold_$gate $gate 10g noisy=0\n"
 }
+# X and the probe currents are in antiphase, so coupling between the X gates counts
+# twice, as it does for the differential signal
 append held "
-iprobe 0 xcell.gxp dc 0 ac 0
+iprobe 0 gxp dc 0 ac 0
+iprobn gxn 0 dc 0 ac 0
 .control
 op
 alter vxd acmag=1
 ac lin 1 1k 1k
 let gain = abs(v(top))
-let c1_ct = abs(v(xcell.gxp))
+let c1_ct = abs(v(gxp) - v(gxn))
 print gain c1_ct
 alter vxd acmag=0
 alter iprobe acmag=1
+alter iprobn acmag=1
 ac lin 1 100k 100k
-let ct = 1 / (2 * pi * 100e3 * abs(v(xcell.gxp)))
+let ct = 2 / (2 * pi * 100e3 * abs(v(gxp) - v(gxn)))
 print ct
 alter iprobe acmag=0
+alter iprobn acmag=0
 noise v(top) vxd dec 20 1 100meg
 setplot previous
 wrdata [file join $dir onoise.txt] onoise_spectrum

@@ -84,6 +84,29 @@ set helpers {
         return $text
     }
 
+    proc run_script {script args} {
+        # Runs a Tcl script in a child tclsh: its exit status, standard output and error
+        set out [file join [scratch] stdout]
+        set err [file join [file dirname $out] stderr]
+        set status [catch {
+            exec [info nameofexecutable] $script {*}$args > $out 2> $err
+        } message options]
+        set code 0
+        if {$status} {
+            lassign [dict get $options -errorcode] kind pid code
+            if {$kind ne "CHILDSTATUS"} {
+                fail "$script did not run: $message"
+            }
+        }
+        set result [list status $code]
+        foreach stream {out err} {
+            set channel [open [set $stream] r]
+            dict set result $stream [read $channel]
+            close $channel
+        }
+        return $result
+    }
+
     proc run_post {name files {set_dir 1}} {
         # files: name and content pairs, written into a fresh SIGNOFF_DIR
         global env
@@ -93,28 +116,11 @@ set helpers {
             puts -nonewline $channel $text
             close $channel
         }
-        set out [file join [scratch] stdout]
-        set err [file join [file dirname $out] stderr]
         if {$set_dir} {
             set env(SIGNOFF_DIR) $dir
         }
-        set status [catch {
-            exec [info nameofexecutable] [file join tcl post $name.tcl] > $out 2> $err
-        } message options]
+        set result [run_script [file join tcl post $name.tcl]]
         unset -nocomplain env(SIGNOFF_DIR)
-        set code 0
-        if {$status} {
-            lassign [dict get $options -errorcode] kind pid code
-            if {$kind ne "CHILDSTATUS"} {
-                fail "post script $name did not run: $message"
-            }
-        }
-        set result [list status $code]
-        foreach stream {out err} {
-            set channel [open [set $stream] r]
-            dict set result $stream [read $channel]
-            close $channel
-        }
         return $result
     }
 

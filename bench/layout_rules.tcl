@@ -1,0 +1,20 @@
+# Substrate ties, wide-line spacing and Via4 to MIM on a drawn GDS: tclsh bench/layout_rules.tcl GDS CELL
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl measure.tcl]
+source [file join $root tcl layout_rules.tcl]
+
+if {$argc != 2} {
+    puts stderr "usage: tclsh bench/layout_rules.tcl GDS CELL"
+    exit 1
+}
+
+# Under signoff the cell measured must be the block it extracted
+dahcorr::post layout_rules {
+    global argv env
+    lassign $argv gds cell
+    if {[info exists env(SIGNOFF_NETLIST)]} {
+        layout::require_subcircuit $env(SIGNOFF_NETLIST) $cell
+    }
+    return [layout::measure $gds $cell]
+}

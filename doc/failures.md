@@ -29,3 +29,17 @@ One offset sample of 30 (seed 12), and then the full-scale run at slow_cold, sto
 ## Same-sign frames differ by 12 LSB at slow_cold
 
 The full-scale run at slow_cold (`signoff sim`, schematic) gave a repeat error of 12 LSB, and the top plate's level at release moved by 19 mV from frame to frame. The CDAC's pull switch to vref was 1 um and 2 um, which is 15 to 50 kOhm at slow_cold between 0.45 and 0.6 V, so in one clock it could not bring the 15 pF top plate to vref from every code, and the next frame started from a level that depended on the last one. The generator now types out a 12 um and 24 um pull gate (under 6 kOhm there), a 4 um and 8 um tie gate, and a 2 um and 4 um pull gate for the hold. The same run then gave 0 LSB, and the whole run on commit 570645b gave 0 LSB at every corner.
+
+## Integrator leak through the X devices
+
+The top plate lost about a sixth of its charge over the window. With the gates held at their window levels and the top plate forced 150 mV either side of bal, the cell's output resistance was 3.6 MOhm at tt, 3.0 MOhm at slow_cold and 4.2 MOhm at fast_hot (operating points of the held cell, schematic), which with the 14.5 pF top plate is a time constant of 45 to 60 us against the 20 us window. The X devices set it: at VDS = 0.35 V each drew about 1 nS of drain conductance per nA (197 nS for M4 at tt), from drain-induced barrier lowering, while M8 drew 6 nS. The same resistance turned every 10 mV of top-plate release error into about 7 LSB of offset.
+
+Two cures were tried at the held operating point first. Longer X devices at the same width (L from 2 to 6 um) cut M4's conductance only from 197 to 138 nS, far short of the factor of two that 100 us needs. NMOS cascodes on the X drains with an ideal gate bias of vgc + 0.1 avdd gave 30 to 45 MOhm at every corner. The cascodes then went into the cell with their gate on a switched-capacitor bias that draws no static current: the node vcas is reset to vgc with the floating gates and lifted by a fixed share of avdd when shift rises, so the X drains sit a fixed step above the X sources at every corner. To make room for the cascode at slow_cold, the PMOS mirror went from 4 um by 10 um to 12 um by 5 um, which lowers its VSG there from 0.50 to 0.42 V and leaves 0.28 V at fast_hot for the upward swing. The leak bench (`leak`) now reads a time constant of 1.1 to 2.1 ms over the corners.
+
+## Full-scale code and headroom after the leak was cut
+
+Without the leak the full-scale code rose to 331 LSB at tt and 349 LSB at slow_cold (fullscale, schematic), and the top plate swung 166 mV at slow_cold. With the first cascode lift (0.12 avdd) M4 and M6 kept only 82 mV (3.2 UT) at tt and 105 mV (3.6 UT) at fast_hot at the end of a full-scale window, because the X sources move by 35 mV with Y at full scale and the cascode's VGS moves with the output current. The CDAC unit was raised from 3.05 to 3.61 um (about 20 fF), with its switches scaled by 1.4, which brings the full scale to 212 to 255 LSB and the swing to 102 to 121 mV. A 127 fF trim beside the core's lift unit raises the lift to 0.16 avdd. At slow_cold the room between the X sources and the lowest top plate is then split between M4 and its cascode at about 100 and 70 mV.
+
+## Strobe overshoot on bare gates
+
+In a tt frame the strobe net rang to 1.72 V and -0.29 V at every trial edge, because the kit's inverters drove bare gates with 100 ps edges and their own gate-drain capacitance kicked the output past the rails. Every control net between the logic and the blocks now carries a wire load estimated from its route length at 0.1 fF/um. In the same frame the strobe then stays between -0.13 and 1.37 V, the DAC bits between -0.12 and 1.34 V and the other nets within 0.1 V of the rails. What is left is the inverter's own kick on the 100 ps input edge, which charges only gates.
