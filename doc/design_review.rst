@@ -104,3 +104,81 @@ done about it and the test or run that covers it. Rows of our own are in
        3 power) and 33 linearity windows.
      - ``offset``, ``frame``, ``fullscale`` and ``correlation``; the
        valid-low cases of the post-script tests (``fullscale.valid_low``).
+
+Review of the first landing and of the drawn core
+-------------------------------------------------
+
+The first landed channel was read as a netlist and run for two frames with its
+inner nodes written out, and the plan for the drawn core was read by hand.
+Cases L1 to L5 came from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - L1
+     - The integrator leaked. The X devices' drain conductance left about
+       3.5 MOhm at the output, a 50 to 60 us time constant on the 14.5 pF top
+       plate against the 20 us window, so about a sixth of the charge was lost,
+       depending on corner and level, and every 10 mV of release error on the
+       top plate became about 7 LSB of offset.
+     - serious
+     - NMOS cascodes M9 and M10 on the X drains, with their gate on a
+       switched-capacitor bias (reset to vgc, lifted by about 0.16 avdd when
+       shift rises), and a wider PMOS mirror to make room for them. Longer X
+       devices were tried first and cut the conductance by only 30%
+       (``doc/failures.md``).
+     - Own rows ``leak`` (time constant at least 100 us), ``zero_code``
+       (inputs at zero within 5 LSB) and ``headroom`` (VDS of M4, M6 and M8 at
+       least 4 UT at the end of every full-scale window), at every corner.
+   * - L2
+     - The kit's inverters in the control wrapper drove bare gates, so the
+       strobe rang to 1.72 V and -0.29 V at every trial edge, and the switching
+       edges were not those of a routed net.
+     - moderate
+     - Every control net between the logic and the blocks carries a wire load
+       estimated from its route length in ``ip/dahcorr.spice``. In a tt frame
+       the strobe then stays between -0.13 and 1.37 V. The rest is the
+       inverter's own kick on a 100 ps input edge, which reaches only gates.
+     - Every whole-channel bench; one frame written out with every control
+       net's extremes (``doc/failures.md``).
+   * - L3
+     - Splitting the cell breaks every bench that names ``gilbert``, and a
+       command bench that includes ``ip/`` next to the signed-off netlist gets
+       a second ``gilbert_core``, which ngspice ignores with only a warning.
+     - serious
+     - The noise bench instantiates ``gilbert_core`` and ``gilbert_switch``
+       from the signed-off netlist, lists both as its cells, includes nothing
+       from ``ip/`` and fails on "redefinition" in a log. The planted gate
+       reset fault patches ``ip/gilbert_switch.spice``.
+     - ``noise`` at every corner on the extracted core; the fault entry of
+       ``signoff/dahcorr.toml``.
+   * - L4
+     - A checkerboard of single units cannot be wired at the generator's pitch
+       and couples the X gates by about 50 fF, which a probe on one gate
+       counts only once. Via4 must keep 0.81 um from a MIM, which the kit's
+       KLayout deck does not check.
+     - moderate
+     - Units of one gate in column strips with their own straps, the gate
+       buses in a channel between the two halves of the array, a Metal5 tab
+       for every Via4. The noise bench and the core bench drive the X gates in
+       antiphase. The wiring on each X gate is 115 fF, not the 50 fF planned,
+       but gxp and gxn agree within 1 fF, and this figure stays on the pending
+       list.
+     - Own rows ``c1_ct_x``, ``gate_mismatch_ff`` and ``via4_mim_space`` in
+       ``signoff/gilbert_core.toml``; ``noise.c1_ct``.
+   * - L5
+     - The budgets took a slope factor of 0.7 and an ideal integrator, so a
+       model built from the tail current, C1/CT and the slope factor alone
+       would read 16 to 20% high.
+     - moderate
+     - With the cascodes the leak is a 1.1 to 2.1 ms time constant, so it
+       costs under 1% of the charge. The model will still take the output
+       resistance and the top-plate capacitance from the leak bench.
+     - ``leak`` prints ``ro_up_meg``, ``ro_down_meg`` and ``ctop_pf`` at every
+       corner; ``model_agreement`` once the model exists.

@@ -18,10 +18,10 @@ XM6 dxo gxp sy2 avss sg13_lv_nmos w=24u l=2u ng=4 as=3.6p ad=3.6p ps=30u pd=30u
 XM9 bal vcas dxb avss sg13_lv_nmos w=24u l=1u ng=4 as=3.6p ad=3.6p ps=30u pd=30u
 XM10 out vcas dxo avss sg13_lv_nmos w=24u l=1u ng=4 as=3.6p ad=3.6p ps=30u pd=30u
 
-* PMOS mirror: 60 um2; W/L of 2.4 leaves VSG near 0.42 V at slow_cold for the
-* cascode's room and near 0.27 V at fast_hot for the upward swing
-XM7 bal bal avdd avdd sg13_lv_pmos w=12u l=5u ng=2 as=1.8p ad=1.8p ps=15.6u pd=15.6u
-XM8 out bal avdd avdd sg13_lv_pmos w=12u l=5u ng=2 as=1.8p ad=1.8p ps=15.6u pd=15.6u
+* PMOS mirror: 120 um2; W/L of 4.8 leaves VSG near 0.40 V at slow_cold for the
+* cascode's room and near 0.25 V at fast_hot for the upward swing
+XM7 bal bal avdd avdd sg13_lv_pmos w=24u l=5u ng=4 as=3.6p ad=3.6p ps=31.2u pd=31.2u
+XM8 out bal avdd avdd sg13_lv_pmos w=24u l=5u ng=4 as=3.6p ad=3.6p ps=31.2u pd=31.2u
 
 * gate dividers of one 14.15 um unit (about 300 fF)
 * X gate: C1a 1, C1b 3, C2 15 units, so C1/CT is near 0.2 with the gate and wiring.

@@ -52,9 +52,10 @@ XSHGN psh shift_p avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p p
 XDK1P pcas shift_n avdd avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 XDK1N pcas shift_n avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
-* lift trim: 127 fF beside the core's 300 fF lift unit raises the lift from about
-* 0.12 to 0.16 of avdd, which keeps M4 and M6 above 4 UT at full scale
-XCKT vcas pcas cap_cmim w=9.2u l=9.2u
+* lift trim: 200 fF beside the core's 300 fF lift unit raises the lift from about
+* 0.12 to 0.185 of avdd, which keeps M4 and M6 above 4 UT at full scale down to
+* 1.08 V and up to 0.6 V of input common mode
+XCKT vcas pcas cap_cmim w=11.5u l=11.5u
 
 * input plates: pin while selected, vref otherwise
 XIXPAN pxpa inpa_p xp avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u

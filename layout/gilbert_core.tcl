@@ -353,7 +353,8 @@ set bands {
             {cascode bal dxb vcas}}}
     {channel {out dxb dxo bal}}
     {row 0 {{mirror bal avdd bal} {mirror out avdd bal} {mirror out avdd bal}
-            {mirror bal avdd bal}}}
+            {mirror bal avdd bal} {mirror bal avdd bal} {mirror out avdd bal}
+            {mirror out avdd bal} {mirror bal avdd bal}}}
     {channel {bal out avdd}}
 }
 set gate_channel 4

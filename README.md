@@ -5,14 +5,15 @@ dahcorr is a four-quadrant correlating converter for the sensor port of a low-po
 ```
  xp,xn ─[C1a|C1b range sw]─┐                         ┌──────────── cdac ───────────┐
  yp,yn ─[C1a|C1b range sw]─┤ gilbert                 │ 512..1 Cu + dummy, bottom    │
- vgc   ─[reset sw, C2]─────┤ 3 FG pairs, PMOS mirror ├─ out ─► top plate ◄─ d[9:0]  │
- vref  ─[input plates]─────┤ steer: out ↔ bal        │ top ← vref, then ← bal       │
+ vgc   ─[reset sw, C2]─────┤ 3 FG pairs, cascodes,   ├─ out ─► top plate ◄─ d[9:0]  │
+ vref  ─[input plates]─────┤ vcas lift, PMOS mirror  │ top ← vref, then ← bal       │
+                           │ steer: out ↔ bal        │                              │
                            └──────┬─────────── bal ──┴──────────────┬──────────────┘
  ibias ─► tail (cascoded 1:1) ────┘                 top, hold(bal) ─► preamp ─► latch
  clk,en,range ─► ctrl (SystemVerilog SAR and frame timing) ─► switches, d[9:0], code[9:0], valid
 ```
 
-Each input reaches its floating gate only through a capacitor divider, so C1/CT scales the tanh argument down and widens the linear range. Switching part of C1 gives both inputs two ranges, ±150 mV and ±600 mV differential peak. The cell's output is steered to the top plate for exactly 40 clocks and to the balance node bal otherwise. The comparator is a StrongARM latch behind a preamplifier that is powered only during the ten trials and compares the top plate with a 2 pF hold sampled from bal when the top plate is released.
+Each input reaches its floating gate only through a capacitor divider, so C1/CT scales the tanh argument down and widens the linear range. Switching part of C1 gives both inputs two ranges, ±150 mV and ±600 mV differential peak. The X pairs' drains are cascoded, so the cell's output resistance holds the integrator's leak to a time constant of over 1 ms. The cascode gate vcas is a switched-capacitor bias that draws no current: it is reset to vgc with the floating gates and lifted by about 0.16 avdd when the Y shift is applied, which sets the X drains a fixed step above the X sources at every corner. The cell's output is steered to the top plate for exactly 40 clocks and to the balance node bal otherwise. The comparator is a StrongARM latch behind a preamplifier that is powered only during the ten trials and compares the top plate with a 2 pF hold sampled from bal when the top plate is released.
 
 ## Results
 
@@ -58,7 +59,7 @@ Clock k counts 0 to 63, and every control change happens on a rising edge.
 | k | State |
 |---|---|
 | 0 to 3 | Reset: floating gates at vgc, input plates at vref, output, top plate and hold tied to bal, DAC at midscale |
-| 4 to 6 | Reset switches open, Y gates shifted down by about 0.11 V, input plates moved to the pins |
+| 4 to 6 | Reset switches open (k = 4), Y gates shifted down by about 0.11 V and the cascode gate lifted (k = 5), input plates moved to the pins (k = 6) |
 | 7 | Top plate and hold released from bal |
 | 8 to 47 | Window: the output is steered to the top plate |
 | 48 | Output back to bal, break before make, preamplifier on |
@@ -69,29 +70,30 @@ Clock k counts 0 to 63, and every control change happens on a rising edge.
 
 ## Using it
 
-The project needs the `signoff` command of this machine, ngspice with Verilator (`ngspice vlnggen`), Tcl with tcllib, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`.
+The project needs the `signoff` command of this machine, ngspice with Verilator (`ngspice vlnggen`), Tcl with tcllib, Magic, netgen and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`.
 
 To convert one frame at typical, with X at +75 mV and Y at +150 mV in the low range:
 
     make frame
 
-It builds the control logic, runs a settling frame and one conversion of the whole channel on transistors, and prints the bench's figures on one line, ending with the signed code. On commit 570645b it printed `code=164` (schematic, tt), about half of the positive full-scale code of 308, as the halved X input should give. To run the tests, which build everything from source, run the known-answer tests of the measurement code and then the whole sign-off:
+It builds the control logic, runs a settling frame and one conversion of the whole channel on transistors, and prints the bench's figures on one line, ending with the signed code. On commit 570645b it printed `code=164` (schematic, tt), about half of the positive full-scale code of 308, as the halved X input should give. To run the tests, which build everything from source (the control logic, the CDAC netlist and the core's layout), run the known-answer tests of the measurement code and then `signoff run`, whole, on every configuration in `signoff/`:
 
     make check
 
-CI runs `.ci/run`, which installs what it needs and calls `make check`.
+The check fails when a configuration ends in anything but SIGNOFF PASS or SIGNOFF OPEN. CI runs `.ci/run`, which installs what it needs and calls `make check`. `make layout` alone writes the core's GDS to `build/layout/gilbert_core.gds`.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
-| `ip/` | One block a file: `gilbert`, `tail`, `cdac` (typed out by `tools/gen_cdac.tcl`), `preamp`, `latch`, the control wrapper `ctrl` and the channel `dahcorr` |
+| `ip/` | One block a file: `gilbert_core` (the drawn devices and dividers), `gilbert_switch`, the level above them `gilbert`, `tail`, `cdac` (typed out by `tools/gen_cdac.tcl`), `preamp`, `latch`, the control wrapper `ctrl` and the channel `dahcorr` |
+| `layout/` | The Magic script that draws the Gilbert core from the kit's generators |
 | `rtl/` | Control logic in SystemVerilog and its d_cosim wrapper |
-| `bench/` | ngspice decks and the noise command bench |
-| `tcl/` | Measurement code used by the benches' post scripts |
-| `tests/` | Known-answer tests of the measurement code, their inputs and the planted fault |
-| `signoff/` | Sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | Design review and design failures |
+| `bench/` | ngspice decks, the noise and layout-rule command benches, and the configuration of the crossing runs outside CI |
+| `tcl/` | Measurement code used by the benches' post scripts, and the layout-rule measurements |
+| `tests/` | Known-answer tests of the measurement code, their inputs and the planted faults |
+| `signoff/` | Sign-off configurations of the channel (`dahcorr.toml`) and of the drawn core (`gilbert_core.toml`), the copy of the locked limits and the pending list |
+| `doc/` | Design review, design failures, crossing runs and the layout picture with its script |
 
 ## Not built yet
 
