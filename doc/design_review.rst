@@ -90,7 +90,7 @@ done about it and the test or run that covers it. Rows of our own are in
      - Every analog switch gate is driven by inverters on avdd inside its
        block.
      - A crossing run with dvdd at 1.08 V and avdd at 1.32 V at fast and 70 C,
-       outside CI. It has not been run yet and is on the pending list.
+       outside CI (``doc/crossings.md``, corner ``split_supply``).
    * - S1
      - A bench that reads only the first frame after en rises reads the
        settling frame. The tail has had 3.5 us to pull the 17 pF node down
@@ -129,13 +129,15 @@ Cases L1 to L5 came from that reading.
        top plate became about 7 LSB of offset.
      - serious
      - NMOS cascodes M9 and M10 on the X drains, with their gate on a
-       switched-capacitor bias (reset to vgc, lifted by about 0.16 avdd when
-       shift rises), and a wider PMOS mirror to make room for them. Longer X
+       switched-capacitor bias (reset to vgc, lifted by about 0.185 avdd when
+       shift rises), a wider PMOS mirror and a larger CDAC unit to make room
+       for them. Longer X
        devices were tried first and cut the conductance by only 30%
        (``doc/failures.md``).
      - Own rows ``leak`` (time constant at least 100 us), ``zero_code``
        (inputs at zero within 5 LSB) and ``headroom`` (VDS of M4, M6 and M8 at
-       least 4 UT at the end of every full-scale window), at every corner.
+       least 4 UT at the end of every full-scale window), at every corner, and
+       the headroom at the crossings in ``doc/crossings.md``.
    * - L2
      - The kit's inverters in the control wrapper drove bare gates, so the
        strobe rang to 1.72 V and -0.29 V at every trial edge, and the switching

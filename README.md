@@ -1,6 +1,6 @@
 # dahcorr
 
-dahcorr is a four-quadrant correlating converter for the sensor port of a low-power microcontroller, on IHP SG13G2. A subthreshold floating-gate Gilbert cell multiplies a sensor signal X by an excitation reference Y. The product current is integrated for 20 us directly on the top plate of a 10-bit capacitive DAC, and a SAR converts the stored charge into a signed code. A conversion takes one frame of 64 clocks at 2 MHz, so a code arrives every 32 us, and the analog blocks drew 1.96 uW at typical in the run of the table below.
+dahcorr is a four-quadrant correlating converter for the sensor port of a low-power microcontroller, on IHP SG13G2. A subthreshold floating-gate Gilbert cell multiplies a sensor signal X by an excitation reference Y. The product current is integrated for 20 us directly on the top plate of a 10-bit capacitive DAC, and a SAR converts the stored charge into a signed code. A conversion takes one frame of 64 clocks at 2 MHz, so a code arrives every 32 us, and the analog blocks drew 2.21 uW at typical in the run of the table below.
 
 ```
  xp,xn ─[C1a|C1b range sw]─┐                         ┌──────────── cdac ───────────┐
@@ -17,23 +17,41 @@ Each input reaches its floating gate only through a capacitor divider, so C1/CT 
 
 ## Results
 
-The figures below are from the whole run `signoff run signoff/dahcorr.toml` of commit 570645b on 2026-12-24, which ended SIGNOFF OPEN. Every figure is from the schematic (no block is drawn yet), simulated in ngspice with the kit's models; the offset row uses the kit's mismatch models with fixed seeds.
+The figures below are from the whole runs `signoff run -j 5 signoff/dahcorr.toml` and `signoff run signoff/gilbert_core.toml` of commit b64ec82 on 2026-12-25. The channel run ended SIGNOFF OPEN, with every failing item on the pending list, and the core's run ended SIGNOFF PASS. In every channel bench the Gilbert core (`gilbert_core`) is simulated from its extracted layout, capacitance only, and every other block from its schematic, in ngspice with the kit's models. signoff's own table calls these figures schematic because the other blocks are. The offset row uses the kit's mismatch models with fixed seeds.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Full-scale product, least signed code of 8 (LSB) | at least 120 | 278 | 284 | 248 | met |
-| Full-scale product, greatest signed code of 8 (LSB) | at most 420 | 308 | 324 | 280 | met |
-| Nonlinearity, low range (% of full scale) | at most 3 | 1.61 | 1.59 | 1.30 | met |
-| Noise at X, estimate from .noise and kT/C (uV rms) | at most 400 | 242 | 207 | 356 | met |
-| Noise at X, stretch (uV rms) | at most 300 | 242 | 207 | 356 | missed at fast_hot (stretch) |
-| Offset, 30 mismatch samples, mean and 3 sigma (LSB) | ±60 | -22.2 to 45.5 | | | met |
-| Analog power at 31.25 kS/s (uW) | at most 2.5 | 1.955 | | | met |
-| In-phase 50 kHz sines over the DC full scale | 0.42 to 0.58 | 0.537 | 0.545 | 0.540 | met |
-| Quadrature 50 kHz sines over the DC full scale | at most 0.05 | 0.036 | | | met |
-| Repeat of same-sign full-scale frames (LSB, own row) | at most 4 | 0 | 0 | 0 | met |
-| Floating gate from vgc after reset (mV, own row) | at most 1 | 0.00 | 0.26 | 0.00 | met |
+| Full-scale product, least signed code of 8 (LSB) | at least 120 | 195 | 205 | 172 | met |
+| Full-scale product, greatest signed code of 8 (LSB) | at most 420 | 198 | 211 | 176 | met |
+| Nonlinearity, low range (% of full scale) | at most 3 | 1.87 | 2.23 | 1.55 | met |
+| Noise at X, estimate from .noise and kT/C (uV rms) | at most 400 | 253 | 218 | 358 | met |
+| Noise at X, stretch (uV rms) | at most 300 | 253 | 218 | 358 | missed at fast_hot (stretch) |
+| Offset, 30 mismatch samples, mean and 3 sigma (LSB) | ±60 | -23.2 to 27.6 | | | met |
+| Analog power at 31.25 kS/s (uW) | at most 2.5 | 2.207 | | | met |
+| In-phase 50 kHz sines over the DC full scale | 0.42 to 0.58 | 0.525 | 0.531 | 0.523 | met |
+| Quadrature 50 kHz sines over the DC full scale | at most 0.05 | 0.005 | | | met |
+| Repeat of same-sign full-scale frames (LSB, own row) | at most 4 | 1 | 1 | 1 | met |
+| Headroom of M4, M6 and M8 at the end of a full-scale window (UT, own row) | at least 4 | 5.69 | 5.05 | 5.54 | met |
+| Floating gate from vgc after reset (mV, own row) | at most 1 | 0.00 | 0.29 | 0.00 | met |
+| Integrator leak, time constant (us, own row) | at least 100 | 2455 | 2684 | 1950 | met |
+| Code with the inputs at zero, no mismatch (LSB, own row) | ±5 | 1 | 3 | 2 | met |
+| Over-range code beyond the in-range full scale (LSB, own row) | at least 0 | 134 | 129 | 129 | met |
+| Full scale after an over-range frame against after an in-range one (LSB, own row) | at most 4 | 0 | 0 | 0 | met |
 
-The offset samples have a mean of 11.6 LSB and a sigma of 11.3 LSB. Most of the mean comes from the top plate's recovery. In a debug run of the offset deck at tt, on an earlier revision of the preamplifier and switches, the top plate was released about 19 mV below the level that bal then settled to, so M8 carried about 2% more than M7 through the window and the top plate rose by 10 LSB with the inputs at zero. The full-scale bench also prints the top-plate swing at the end of the window (146, 150 and 133 mV at tt, slow_cold and fast_hot), M8's least VSD there (320, 366 and 268 mV) and the wall time of a frame (40 s on one thread, with eight runs sharing the machine). The spec checks of this run took 613 s of wall time on 8 cores. The model, logic and flow rows are not measured yet and stand on the pending list.
+The offset samples have a mean of 2.2 LSB and a sigma of 8.5 LSB. The full-scale bench also prints the top-plate swing at the end of the window (95, 100 and 84 mV at tt, slow_cold and fast_hot), the least VDS of M4 and M6 there (147, 119 and 176 mV), M8's least VSD (235, 295 and 164 mV) and the wall time of a frame (about 62 s on one thread, with the machine shared by other runs). The noise bench measures C1/CT of the X gates as 0.201, 0.202 and 0.200 and their capacitance as 6.04, 6.60 and 5.47 pF, with xp and xn driven in antiphase. The spec checks of the channel run took 1824 s of wall time on 5 cores while three crossing runs shared the machine. The model, logic and flow rows are not measured yet and stand on the pending list.
+
+The drawn core is 81,109 um2 (doc/gilbert_core.png, drawn from the GDS of the same commit by doc/plot_layout.py). The kit's KLayout DRC finds no error in it and netgen matches it to `ip/gilbert_core.spice`. Its own rows, on the extracted layout:
+
+| Row of `signoff/gilbert_core.toml` | Limit | Figure |
+|---|---|---|
+| C1/CT of the X gates, plates in antiphase | 0.18 to 0.23 | 0.200 to 0.202 |
+| Total capacitance on gxp less that on gxn (fF) | at most 5 | 0.94 |
+| Greatest distance from N+ outside NWell to a substrate tie, LU.b (um) | at most 20 | 3.72 |
+| Space beside wide Metal2 to Metal5 less 0.24 um (um) | at least 0 | 0.26 |
+| Space beside lines over 10 um wide and long less 0.6 um (um) | at least 0 | 0.00 |
+| Via4 to MIM (um) | at least 0.81 | 1.03 |
+
+The core has no Metal1 wider than 0.3 um beside another and no TopMetal2 wider than 5 um, so those two margins print 1000, the script's mark for nothing to measure. The wiring on each X floating gate is 115 fF against the 50 fF planned, and stays on the pending list.
 
 ## Ports
 
@@ -76,7 +94,7 @@ To convert one frame at typical, with X at +75 mV and Y at +150 mV in the low ra
 
     make frame
 
-It builds the control logic, runs a settling frame and one conversion of the whole channel on transistors, and prints the bench's figures on one line, ending with the signed code. On commit 570645b it printed `code=164` (schematic, tt), about half of the positive full-scale code of 308, as the halved X input should give. To run the tests, which build everything from source (the control logic, the CDAC netlist and the core's layout), run the known-answer tests of the measurement code and then `signoff run`, whole, on every configuration in `signoff/`:
+It builds the control logic, runs a settling frame and one conversion of the whole channel on transistors, and prints the bench's figures on one line, ending with the signed code. On commit b64ec82 it printed `code=104` (extracted core with the other blocks from schematics, tt), about half of the positive full-scale code of 198, as the halved X input should give. To run the tests, which build everything from source (the control logic, the CDAC netlist and the core's layout), run the known-answer tests of the measurement code and then `signoff run`, whole, on every configuration in `signoff/`:
 
     make check
 
@@ -97,4 +115,4 @@ The check fails when a configuration ends in anything but SIGNOFF PASS or SIGNOF
 
 ## Not built yet
 
-The common-centroid layout of the cell and its extraction, the real-number model, the logic bench in Icarus and the OpenROAD flow of the control logic are not built yet. Their rows and faults are on the pending list, with every row that is not met.
+The real-number model, the logic bench in Icarus and the OpenROAD flow of the control logic are not built yet. Their rows and faults are on the pending list, with every figure that is not met. The crossing runs outside CI are in doc/crossings.md.
