@@ -29,8 +29,9 @@ proc run_deck {dir name text} {
     }
     set log [read [set in [open [file join $dir $name.log]]]]
     close $in
-    if {[regexp -line {^.*([Ee]rror|no such vector|failed|redefinition).*$} $log line]} {
-        puts stderr "noise: $name.log: $line"
+    set faults [dahcorr::log_faults $log]
+    if {[llength $faults]} {
+        puts stderr "noise: $name.log: [join $faults {; }]"
         exit 1
     }
     return $log

@@ -313,6 +313,40 @@ proc ::dahcorr::rss {args} {
     return [expr {sqrt($sum)}]
 }
 
+# Simulator logs
+
+proc ::dahcorr::log_faults {log} {
+    # ngspice falls back from Newton to dynamic gmin, true gmin and source stepping, and
+    # then to a transient ramp of the sources. An operating point counts only where one of
+    # these reports success before the next search starts or the log ends. Any other line
+    # naming an error, a failure, a missing vector or a redefined subcircuit is a fault.
+    set faults {}
+    set searching 0
+    set number 0
+    foreach line [split $log \n] {
+        incr number
+        set text [string trim $line]
+        if {[regexp {^Note: Starting dynamic gmin stepping$} $text]} {
+            if {$searching} {
+                lappend faults "line $searching: no operating point was found"
+            }
+            set searching $number
+        } elseif {[regexp {^Warning: (Dynamic gmin|True gmin|[Ss]ource) stepping failed$} $text]} {
+            if {!$searching} {
+                lappend faults "line $number: $text"
+            }
+        } elseif {[regexp -nocase {stepping completed$|^Note: Transient op finished successfully$} $text]} {
+            set searching 0
+        } elseif {[regexp {[Ee]rror|no such vector|failed|redefinition} $text]} {
+            lappend faults "line $number: $text"
+        }
+    }
+    if {$searching} {
+        lappend faults "line $searching: no operating point was found"
+    }
+    return $faults
+}
+
 # Data files
 
 proc ::dahcorr::data_file {name} {

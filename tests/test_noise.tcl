@@ -120,3 +120,38 @@ case rss.bad_input {
     expect_error {dahcorr::rss} "*nothing to sum*"
     expect_error {dahcorr::rss 1 two} "*not a number*"
 }
+
+# log_faults
+case log_faults.clean_and_recovered {
+    expect_equal [dahcorr::log_faults "Circuit: x\ngain = 0.5\n"] {}
+    # gmin stepping that completes, and a search rescued by the transient ramp
+    set log "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    append log "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+    append log "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+    append log "Note: Starting source stepping\nWarning: source stepping failed\n"
+    append log "Note: Transient op started\nNote: Transient op finished successfully\n"
+    expect_equal [dahcorr::log_faults $log] {}
+}
+
+case log_faults.search_without_success {
+    # The first search never succeeds, the second does: only the first is a fault
+    set log "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+    append log "Note: Starting source stepping\nWarning: source stepping failed\n"
+    append log "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    expect_equal [dahcorr::log_faults $log] {{line 1: no operating point was found}}
+    # The same in the other order: the search left open at the end is the fault
+    set log "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    append log "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+    expect_equal [dahcorr::log_faults $log] {{line 3: no operating point was found}}
+}
+
+case log_faults.other_faults {
+    expect_equal [dahcorr::log_faults "Warning: Dynamic gmin stepping failed\n"] \
+        {{line 1: Warning: Dynamic gmin stepping failed}}
+    expect_equal [dahcorr::log_faults "a\nError: no such vector v(x)\n"] \
+        {{line 2: Error: no such vector v(x)}}
+    expect_equal [dahcorr::log_faults "Warning: redefinition of .subckt gilbert_core, ignored\n"] \
+        {{line 1: Warning: redefinition of .subckt gilbert_core, ignored}}
+    expect_equal [dahcorr::log_faults "doAnalyses: TRAN:  Timestep too small; failed\n"] \
+        {{line 1: doAnalyses: TRAN:  Timestep too small; failed}}
+}

@@ -22,14 +22,15 @@ The fs_cm40 and fs_cm60 decks are the full-scale bench with the input common mod
 
 ## Results
 
-All 30 runs were of commit 1810326 and finished without a simulation error. Four rows were missed, three of them on headroom and one on power. A run with a missed row ends with exit status 1, and no run crashed or timed out.
+All 30 runs were of commit b64ec82. Of these, 28 gave their figures and two failed. The noise runs at slow_cold_high and fast_hot_low ended without a figure, because ngspice reached the operating point of the held cell only after its gmin stepping had failed (see Noise below). The headroom row is met at every crossing. One row was missed, the power row at split_supply. A run with a missed row or a missing figure ends with exit status 1. No run crashed or timed out.
 
-| Row | Limit | Missed at | Figure |
-|---|---|---|---|
-| headroom | at least 4 UT | fullscale, fast_hot_low | 3.60 UT |
-| headroom | at least 4 UT | fullscale, slow_bcs | 3.96 UT |
-| cm60_headroom | at least 4 UT | fs_cm60, slow_cold | 3.35 UT |
-| power | at most 2.5 uW | power, split_supply | 2.857 uW |
+| Row | Limit | Crossing | Figure | Result |
+|---|---|---|---|---|
+| power | at most 2.5 uW | power, split_supply | 2.969 uW | missed |
+| noise | at most 400 uV | noise, slow_cold_high | none | not measured, the run failed |
+| noise | at most 400 uV | noise, fast_hot_low | none | not measured, the run failed |
+
+The runs on commit 1810326 missed the headroom row at fast_hot_low (3.60 UT), at slow_bcs (3.96 UT) and with fs_cm60 at slow_cold (3.35 UT). The PMOS mirror, the CDAC unit and the cascode lift were changed for them in b64ec82. doc/failures.md ("Headroom at the crossings") has the details.
 
 ### Full scale
 
@@ -38,35 +39,35 @@ The full-scale bench converts eight frames, four sign pairs in each range. The l
 | Bench | Crossing | Least code (LSB) | Greatest code (LSB) | Repeat (LSB) | Swing (mV) | M8 VSD (mV) | M4, M6 VDS (mV) | Headroom (UT) | Rows |
 |---|---|---|---|---|---|---|---|---|---|
 | Limit | | at least 120 | at most 420 | | | | | at least 4 | |
-| fullscale | slow_cold_high | 246 | 251 | 1 | 119.4 | 301.9 | 139.8 | 5.93 | met |
-| fullscale | fast_hot_low | 205 | 208 | 1 | 98.9 | 179.8 | 106.6 | 3.60 | headroom missed |
-| fullscale | split_supply | 206 | 210 | 2 | 99.8 | 179.8 | 149.8 | 5.06 | met |
-| fullscale | fast_wcs | 172 | 176 | 1 | 83.6 | 200.0 | 152.1 | 5.14 | met |
-| fullscale | slow_bcs | 294 | 299 | 2 | 142.0 | 276.5 | 93.3 | 3.96 | headroom missed |
-| fs_cm40 | slow_cold | 243 | 251 | 1 | 119.1 | 302.0 | 101.0 | 4.29 | met |
-| fs_cm40 | fast_hot | 206 | 210 | 2 | 99.8 | 179.8 | 154.2 | 5.21 | met |
-| fs_cm60 | slow_cold | 245 | 251 | 1 | 119.3 | 301.9 | 79.1 | 3.35 | headroom missed |
-| fs_cm60 | fast_hot | 206 | 210 | 2 | 99.8 | 179.8 | 132.4 | 4.47 | met |
+| fullscale | slow_cold_high | 205 | 211 | 1 | 100.4 | 294.1 | 165.7 | 7.04 | met |
+| fullscale | fast_hot_low | 172 | 175 | 1 | 83.4 | 163.8 | 128.3 | 4.34 | met |
+| fullscale | split_supply | 172 | 176 | 1 | 83.8 | 163.8 | 175.4 | 5.54 | met |
+| fullscale | fast_wcs | 143 | 148 | 1 | 70.2 | 180.7 | 177.9 | 6.02 | met |
+| fullscale | slow_bcs | 246 | 251 | 1 | 119.4 | 272.9 | 115.9 | 4.92 | met |
+| fs_cm40 | slow_cold | 204 | 210 | 1 | 100.1 | 294.7 | 123.2 | 5.23 | met |
+| fs_cm40 | fast_hot | 172 | 176 | 1 | 83.8 | 163.8 | 179.8 | 5.54 | met |
+| fs_cm60 | slow_cold | 205 | 211 | 1 | 100.4 | 294.4 | 101.1 | 4.30 | met |
+| fs_cm60 | fast_hot | 173 | 176 | 1 | 83.8 | 163.8 | 158.0 | 5.34 | met |
 
-The codes stay well inside their limits at every crossing, from 172 LSB at fast_wcs to 299 LSB at slow_bcs. Headroom is missed three times, and each time by M4 or M6, never by M8. We read the per-frame node voltages from the run logs. In every run the least VDS falls in a negative-product frame, where the top plate ends 0.17 to 0.28 V lower than in a positive one and the X drain node dxo follows it down by 19 to 29 mV.
+The codes stay inside their limits at every crossing, from 143 LSB at fast_wcs to 251 LSB at slow_bcs. The least code, at fast_wcs, is 23 LSB above its limit. Every run meets the headroom row. M8 sets the headroom at split_supply and with fs_cm40 at fast_hot, and M4 or M6 sets it everywhere else. We read the per-frame node voltages from the run logs. In every run the least VDS of M4 and M6 falls in a negative-product frame, where the top plate ends 0.14 to 0.24 V lower than in a positive one and the X drain node dxo follows it down by 18 to 26 mV.
 
-At fast_hot_low the headroom is 3.60 UT, with 106.6 mV on M4. The X sources end at the same levels as at split_supply (0.469 to 0.502 V against 0.470 to 0.504 V), but dxo ends at 0.608 V against 0.654 V. The cascode gate is lifted by a share of avdd, which agrees with the X drains sitting about 45 mV lower at 1.08 V, and M4 loses about the same. split_supply has the same transistors, passives and dvdd with avdd at 1.32 V, and it meets the row with 149.8 mV.
+The smallest margins are at fast_hot_low and with fs_cm60 at slow_cold. At fast_hot_low the headroom is 4.34 UT, with 128.3 mV on M6 against 118.3 mV needed at 70 C. The X sources end at the same levels as at split_supply (0.469 to 0.503 V against 0.471 to 0.505 V), but dxo ends at 0.631 V against 0.680 V in the negative-product frames. The cascode gate is lifted by a share of avdd. At about 0.185 avdd the lift is 44 mV smaller at 1.08 V than at 1.32 V, which agrees with the X drains sitting about 49 mV lower. M4 and M6 lose about 47 mV.
 
-At slow_bcs the headroom is 3.96 UT, with 93.3 mV on M4 against 94.2 mV needed at 0 C. The X sources end at 0.332 to 0.366 V, as at slow_cold_high, while dxo ends at 0.459 V against 0.507 V at the high supply, so M4 has about 47 mV less here as well. The two crossings also differ in their passives. The best-case capacitors also make the top plate swing 142 mV, the most of any crossing.
+At slow_bcs the headroom is 4.92 UT, with 115.9 mV on M6. The X sources end at 0.333 to 0.367 V, as at slow_cold_high, while dxo ends at 0.483 V against 0.534 V at the high supply, so M4 and M6 have about 50 mV less here as well. The two crossings also differ in their passives. The best-case capacitors make the top plate swing 119.4 mV, the most of any crossing.
 
-At slow_cold with the input common mode at 0.6 V the headroom is 3.35 UT, with 79.1 mV on M4 in the low range. The input plates carry the common mode onto the floating gates through C1, so the X sources rise with it, by about 35 mV in the low range and 9 mV in the high range between 0.4 and 0.6 V. The cascode gate does not follow the input common mode, so dxo stays at 0.463 V and M4's VDS falls by the same amount (114.3 mV at 0.4 V, 79.1 mV at 0.6 V in the low range). At fast_hot the same deck meets the row with 132.4 mV. The sign-off corner slow_cold at 0.5 V lies between the two common-mode decks and was not rerun here.
+With fs_cm60 at slow_cold the headroom is 4.30 UT, with 101.1 mV on M6 in the low range against 94.2 mV needed at 0 C. The input plates carry the common mode onto the floating gates through C1, so the X sources rise with it, by about 35 mV in the low range and 9 mV in the high range between 0.4 and 0.6 V. The cascode gate does not follow the input common mode, so dxo stays at 0.486 V in the negative-product frames and the VDS in the low range falls by the same amount (136.5 mV at 0.4 V, 101.1 mV at 0.6 V). At 0.4 V the least VDS is in the high range instead, at 123.2 mV. At fast_hot the fs_cm60 deck meets the row with 158.0 mV. The sign-off corner slow_cold at 0.5 V lies between the two common-mode decks and was not rerun here.
 
 ### Integrator leak
 
 The leak bench forces the top plate 50 mV either side of bal with X at zero and Y at full scale, and multiplies the worse output resistance by the top-plate capacitance.
 
-| Crossing | Output resistance, up (MOhm) | Output resistance, down (MOhm) | Time constant (us) | Limit (us) | Row |
-|---|---|---|---|---|---|
-| slow_cold_high | 105.8 | 108.2 | 2434 | at least 100 | met |
-| fast_hot_low | 71.8 | 76.5 | 1361 | at least 100 | met |
-| split_supply | 85.0 | 93.2 | 1610 | at least 100 | met |
-| fast_wcs | 84.9 | 93.1 | 1944 | at least 100 | met |
-| slow_bcs | 91.3 | 94.2 | 1728 | at least 100 | met |
+| Crossing | Output resistance, up (MOhm) | Output resistance, down (MOhm) | Top-plate capacitance (pF) | Time constant (us) | Limit (us) | Row |
+|---|---|---|---|---|---|---|
+| slow_cold_high | 114.5 | 116.5 | 27.38 | 3135 | at least 100 | met |
+| fast_hot_low | 75.2 | 84.3 | 22.57 | 1697 | at least 100 | met |
+| split_supply | 86.4 | 99.1 | 22.56 | 1950 | at least 100 | met |
+| fast_wcs | 86.4 | 99.0 | 27.39 | 2366 | at least 100 | met |
+| slow_bcs | 98.1 | 101.0 | 22.63 | 2220 | at least 100 | met |
 
 ### Gate reset
 
@@ -82,17 +83,17 @@ The reset bench starts the floating gates away from vgc and reads their distance
 
 ### Noise
 
-The noise bench estimates the noise at X over the window from a .noise run of the cell at its window operating point, and adds the kT/C noise of the X gates at reset.
+The noise bench estimates the noise at X over the window from a .noise run of the cell at its window operating point, and adds the kT/C noise of the X gates at reset. It first runs a transient from reset into the window, then holds the gates and the cascode gate at the levels found there and runs the small-signal analyses. The bench stops with an error when an ngspice log holds a line that reports a failure.
 
 | Crossing | Window (uV) | kT/C (uV) | Gain | C1/CT | Gate capacitance (pF) | Total (uV rms) | Limit (uV) | Row |
 |---|---|---|---|---|---|---|---|---|
-| slow_cold_high | 146.3 | 167.1 | 0.963 | 0.202 | 6.61 | 222.1 | at most 400 | met |
-| fast_hot_low | 286.6 | 207.7 | 0.516 | 0.200 | 5.47 | 354.0 | at most 400 | met |
-| split_supply | 300.7 | 207.7 | 0.515 | 0.201 | 5.47 | 365.4 | at most 400 | met |
-| fast_wcs | 287.9 | 187.3 | 0.522 | 0.202 | 6.61 | 343.4 | at most 400 | met |
-| slow_bcs | 149.1 | 185.3 | 0.948 | 0.201 | 5.46 | 237.8 | at most 400 | met |
+| slow_cold_high | | | | | | none | at most 400 | not measured, the run failed |
+| fast_hot_low | | | | | | none | at most 400 | not measured, the run failed |
+| split_supply | 291.7 | 207.7 | 0.5163 | 0.2004 | 5.470 | 358.1 | at most 400 | met |
+| fast_wcs | 278.6 | 187.3 | 0.5236 | 0.2022 | 6.611 | 335.7 | at most 400 | met |
+| slow_bcs | 142.2 | 185.3 | 0.9499 | 0.2005 | 5.465 | 233.6 | at most 400 | met |
 
-The highest figure, 365.4 uV at split_supply, leaves 35 uV below the limit.
+At slow_cold_high and fast_hot_low the transient into the window finished, but the operating point of the held cell did not converge by gmin stepping. At slow_cold_high ngspice found it by source stepping after dynamic and true gmin stepping had failed. At fast_hot_low source stepping failed as well, and ngspice fell back on its transient operating point. The log of the small-signal deck (noise_small.log) therefore holds "Warning: Dynamic gmin stepping failed", the bench stopped on that line, and both runs ended with exit status 1 and no noise figure. The noise row is not measured at these two crossings. Of the three crossings that were measured, the highest figure is 358.1 uV at split_supply, 41.9 uV below the limit.
 
 ### Zero input
 
@@ -100,9 +101,9 @@ The zero bench is the offset deck without mismatch, with both inputs at zero.
 
 | Crossing | Code (LSB) | Limit (LSB) | Row |
 |---|---|---|---|
-| slow_cold_high | 2 | -5 to 5 | met |
+| slow_cold_high | 3 | -5 to 5 | met |
 | fast_hot_low | 1 | -5 to 5 | met |
-| split_supply | 1 | -5 to 5 | met |
+| split_supply | 2 | -5 to 5 | met |
 | fast_wcs | 2 | -5 to 5 | met |
 | slow_bcs | 2 | -5 to 5 | met |
 
@@ -112,30 +113,46 @@ The power bench averages the supply currents over two frames at 31.25 kS/s with 
 
 | Crossing | avdd (uW) | vref (uW) | Bias (uW) | Total (uW) | Limit (uW) | Row |
 |---|---|---|---|---|---|---|
-| split_supply | 2.266 | -0.069 | 0.660 | 2.857 | at most 2.5 | missed |
+| split_supply | 2.397 | -0.088 | 0.660 | 2.969 | at most 2.5 | missed |
 
-The row is missed by 0.357 uW. avdd alone draws 1.717 uA, which is 2.27 uW at 1.32 V. The vref source takes in 0.138 uA, so its share is negative. The specification holds the analog power to 2.5 uW at the typical corner only, and bench/crossings.toml applies the same limit at split_supply, so this figure shows what the limit leaves at the high analog supply rather than a breach of the specification. vgc supplies a further 0.014 uW, which the bench prints but leaves out of the total.
+The power row is missed at split_supply, with 2.969 uW against 2.5 uW. The specification holds the analog power to 2.5 uW at the typical corner only. bench/crossings.toml applies the same limit at split_supply, where avdd is at 1.32 V with fast transistors at 70 C, so this miss is against the crossing configuration's own row and not against the specification. The log shows that avdd alone draws 1.816 uA, which is 2.397 uW at 1.32 V, and the tail bias adds 0.660 uW. The vref source takes in 0.176 uA, so its share is negative. vgc supplies a further 0.014 uW, which the bench prints but leaves out of the total.
 
 ## Runs
 
-Each command was run once from the project's root on 2026-12-25, with three runs at a time on a machine that other jobs shared. The full-scale runs were started first. The first three runs started about a minute before 1810326 was committed, while its changes already stood uncommitted in the working tree on 489a885. Their decks, cell netlists and extracted core netlist are byte-identical to those of the later full-scale runs. Every later run started on 1810326 with ip/, bench/, signoff/ and layout/ unchanged from it. `make all` had nothing to rebuild before the runs.
+Each command was run once from the project's root on 2026-12-25, with three runs at a time on a machine that other jobs shared. The full-scale runs were started first, then the power and zero-input runs, and the short leak, reset and noise runs last. Every run started on b64ec82 with ip/, bench/, signoff/, layout/ and tools/ unchanged from it. `make all` had nothing to rebuild before the runs.
 
 | Bench | Crossing | Wall time (s) | Exit status |
 |---|---|---|---|
-| fullscale | slow_cold_high | 585 | 0 |
-| fullscale | fast_hot_low | 524 | 1, headroom missed |
-| fullscale | split_supply | 532 | 0 |
-| fullscale | fast_wcs | 555 | 0 |
-| fullscale | slow_bcs | 526 | 1, headroom missed |
-| fs_cm40 | slow_cold | 522 | 0 |
-| fs_cm40 | fast_hot | 543 | 0 |
-| fs_cm60 | slow_cold | 503 | 1, cm60_headroom missed |
-| fs_cm60 | fast_hot | 531 | 0 |
-| leak | each of the five | 8 to 9 | 0 |
-| reset | each of the five | 5 to 6 | 0 |
-| noise | each of the five | 5 to 6 | 0 |
-| zero | each of the five | 109 to 122 | 0 |
-| power | split_supply | 175 | 1, power missed |
+| fullscale | slow_cold_high | 573 | 0 |
+| fullscale | fast_hot_low | 530 | 0 |
+| fullscale | split_supply | 535 | 0 |
+| fullscale | fast_wcs | 480 | 0 |
+| fullscale | slow_bcs | 525 | 0 |
+| fs_cm40 | slow_cold | 526 | 0 |
+| fs_cm40 | fast_hot | 619 | 0 |
+| fs_cm60 | slow_cold | 581 | 0 |
+| fs_cm60 | fast_hot | 593 | 0 |
+| power | split_supply | 179 | 1, power missed |
+| zero | slow_cold_high | 118 | 0 |
+| zero | fast_hot_low | 108 | 0 |
+| zero | split_supply | 107 | 0 |
+| zero | fast_wcs | 103 | 0 |
+| zero | slow_bcs | 115 | 0 |
+| leak | slow_cold_high | 9 | 0 |
+| leak | fast_hot_low | 10 | 0 |
+| leak | split_supply | 10 | 0 |
+| leak | fast_wcs | 13 | 0 |
+| leak | slow_bcs | 9 | 0 |
+| reset | slow_cold_high | 7 | 0 |
+| reset | fast_hot_low | 5 | 0 |
+| reset | split_supply | 5 | 0 |
+| reset | fast_wcs | 5 | 0 |
+| reset | slow_bcs | 6 | 0 |
+| noise | slow_cold_high | 8 | 1, failed with no figure |
+| noise | fast_hot_low | 12 | 1, failed with no figure |
+| noise | split_supply | 8 | 0 |
+| noise | fast_wcs | 6 | 0 |
+| noise | slow_bcs | 5 | 0 |
 
 The commands, in the order they were started:
 
@@ -149,6 +166,12 @@ signoff sim -j 1 --out build/signoff/crossing_fs_cm40_slow_cold bench/crossings.
 signoff sim -j 1 --out build/signoff/crossing_fs_cm40_fast_hot bench/crossings.toml fs_cm40 --corner fast_hot
 signoff sim -j 1 --out build/signoff/crossing_fs_cm60_slow_cold bench/crossings.toml fs_cm60 --corner slow_cold
 signoff sim -j 1 --out build/signoff/crossing_fs_cm60_fast_hot bench/crossings.toml fs_cm60 --corner fast_hot
+signoff sim -j 1 --out build/signoff/crossing_power_split_supply bench/crossings.toml power --corner split_supply
+signoff sim -j 1 --out build/signoff/crossing_zero_slow_cold_high bench/crossings.toml zero --corner slow_cold_high
+signoff sim -j 1 --out build/signoff/crossing_zero_fast_hot_low bench/crossings.toml zero --corner fast_hot_low
+signoff sim -j 1 --out build/signoff/crossing_zero_split_supply bench/crossings.toml zero --corner split_supply
+signoff sim -j 1 --out build/signoff/crossing_zero_fast_wcs bench/crossings.toml zero --corner fast_wcs
+signoff sim -j 1 --out build/signoff/crossing_zero_slow_bcs bench/crossings.toml zero --corner slow_bcs
 signoff sim -j 1 --out build/signoff/crossing_leak_slow_cold_high bench/crossings.toml leak --corner slow_cold_high
 signoff sim -j 1 --out build/signoff/crossing_leak_fast_hot_low bench/crossings.toml leak --corner fast_hot_low
 signoff sim -j 1 --out build/signoff/crossing_leak_split_supply bench/crossings.toml leak --corner split_supply
@@ -164,12 +187,6 @@ signoff sim -j 1 --out build/signoff/crossing_noise_fast_hot_low bench/crossings
 signoff sim -j 1 --out build/signoff/crossing_noise_split_supply bench/crossings.toml noise --corner split_supply
 signoff sim -j 1 --out build/signoff/crossing_noise_fast_wcs bench/crossings.toml noise --corner fast_wcs
 signoff sim -j 1 --out build/signoff/crossing_noise_slow_bcs bench/crossings.toml noise --corner slow_bcs
-signoff sim -j 1 --out build/signoff/crossing_zero_slow_cold_high bench/crossings.toml zero --corner slow_cold_high
-signoff sim -j 1 --out build/signoff/crossing_zero_fast_hot_low bench/crossings.toml zero --corner fast_hot_low
-signoff sim -j 1 --out build/signoff/crossing_zero_split_supply bench/crossings.toml zero --corner split_supply
-signoff sim -j 1 --out build/signoff/crossing_zero_fast_wcs bench/crossings.toml zero --corner fast_wcs
-signoff sim -j 1 --out build/signoff/crossing_zero_slow_bcs bench/crossings.toml zero --corner slow_bcs
-signoff sim -j 1 --out build/signoff/crossing_power_split_supply bench/crossings.toml power --corner split_supply
 ```
 
 The mismatch offset run, the linearity, over-range and correlation benches, and the sign-off's own corners were not run at the crossings.
