@@ -42,7 +42,11 @@ Without the leak the full-scale code rose to 331 LSB at tt and 349 LSB at slow_c
 
 ## Headroom at the crossings
 
-The crossing runs of commit 1810326 (doc/crossings.md, extracted core) missed the headroom row in three places: 3.60 UT at ff, 1.08 V and 70 C, 3.96 UT at ss with best-case passives, and 3.35 UT at slow_cold with the input common mode at 0.6 V. The lift is a share of avdd, so it shrinks at the low supply while the X sources do not, and the input common mode lifts the X gates and sources through C1 while the cascode gate stays. At slow_cold the cascode also had little room under the lowest top plate, so a larger lift alone would have pushed it out of saturation. The PMOS mirror was widened to 24 um by 5 um (VSG at slow_cold about 22 mV lower), the CDAC unit was raised to 3.95 um (full scale near 200 LSB at tt, swing near 95 mV), and the trim went to 200 fF, a lift of about 0.185 avdd. The larger CDAC and its wider switches raised the analog power at tt from 1.96 to 2.21 uW (power, whole run of commit b64ec82).
+The crossing runs of commit 1810326 (doc/crossings.md, extracted core) missed the headroom row in three places: 3.60 UT at ff, 1.08 V and 70 C, 3.96 UT at ss with best-case passives, and 3.35 UT at slow_cold with the input common mode at 0.6 V. The lift is a share of avdd, so it shrinks at the low supply while the X sources do not, and the input common mode lifts the X gates and sources through C1 while the cascode gate stays. At slow_cold the cascode also had little room under the lowest top plate, so a larger lift alone would have pushed it out of saturation. The PMOS mirror was widened to 24 um by 5 um (VSG at slow_cold about 22 mV lower), the CDAC unit was raised to 3.95 um (full scale near 200 LSB at tt, swing near 95 mV), and the trim went to 200 fF, a lift of about 0.185 avdd. The larger CDAC and its wider switches raised the analog power at tt from 1.96 to 2.21 uW (power, whole run of commit b64ec82). The crossing runs of b64ec82 then met the headroom row everywhere, with the least margin at slow_cold and 0.6 V of common mode (4.30 UT), and the whole run gave 5.05 UT at slow_cold.
+
+## Noise bench stopped at two crossings
+
+At ss, 1.32 V and 0 C, and at ff, 1.08 V and 70 C (crossing runs of commit b64ec82), the operating point of the held cell was not found by Newton or gmin stepping, and ngspice reached it by source stepping or by its transient ramp. The bench stopped on the first "failed" warning in the log, so both runs gave no figure. The bench now takes an operating point that one of ngspice's fallback searches reports found and fails only where no search completes, with the rule in `dahcorr::log_faults` and its tests. Both crossings then gave 217.6 and 343.0 uV, and the three corners of the sign-off gave the same figures as before to the last digit.
 
 ## Strobe overshoot on bare gates
 
