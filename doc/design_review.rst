@@ -100,8 +100,8 @@ done about it and the test or run that covers it. Rows of our own are in
      - Every whole-channel bench starts with one unmeasured settling frame and
        reads codes only where valid is high; the code reader fails on a frame
        with valid low. An offset sample is two frames, and CI now runs about
-       102 whole-channel frames (27 full-scale, 60 offset, 12 correlation,
-       3 power) and 33 linearity windows.
+       123 whole-channel frames (27 full-scale, 60 offset, 12 correlation,
+       3 power, 15 over-range, 6 zero-input) and 33 linearity windows.
      - ``offset``, ``frame``, ``fullscale`` and ``correlation``; the
        valid-low cases of the post-script tests (``fullscale.valid_low``).
 

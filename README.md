@@ -38,7 +38,7 @@ The figures below are from the whole runs `signoff run -j 5 signoff/dahcorr.toml
 | Over-range code beyond the in-range full scale (LSB, own row) | at least 0 | 134 | 129 | 129 | met |
 | Full scale after an over-range frame against after an in-range one (LSB, own row) | at most 4 | 0 | 0 | 0 | met |
 
-The offset samples have a mean of 2.2 LSB and a sigma of 8.5 LSB. The full-scale bench also prints the top-plate swing at the end of the window (95, 100 and 84 mV at tt, slow_cold and fast_hot), the least VDS of M4 and M6 there (147, 119 and 176 mV), M8's least VSD (235, 295 and 164 mV) and the wall time of a frame (about 62 s on one thread, with the machine shared by other runs). The noise bench measures C1/CT of the X gates as 0.201, 0.202 and 0.200 and their capacitance as 6.04, 6.60 and 5.47 pF, with xp and xn driven in antiphase. The spec checks of the channel run took 1824 s of wall time on 5 cores while three crossing runs shared the machine. The model, logic and flow rows are not measured yet and stand on the pending list.
+The offset samples have a mean of 2.2 LSB and a sigma of 8.5 LSB. The full-scale bench also prints the top-plate swing at the end of the window (95, 100 and 84 mV at tt, slow_cold and fast_hot), the least VDS of M4 and M6 there (147, 119 and 176 mV), M8's least VSD (235, 295 and 164 mV) and the wall time of a frame (about 62 s on one thread, with the machine shared by other runs). The noise bench measures C1/CT of the X gates as 0.201, 0.202 and 0.200 and their capacitance as 6.04, 6.60 and 5.47 pF, with xp and xn driven in antiphase. The spec checks of the channel run took 1824 s of wall time on 5 cores while three crossing runs shared the machine. `.ci/run` on a clean clone of commit 0d32b4b, with an empty HOME, took 16 minutes on 8 cores (940 s of spec checks), gave the same figures and ended SIGNOFF OPEN for the channel and SIGNOFF PASS for the core. The model, logic and flow rows are not measured yet and stand on the pending list.
 
 The drawn core is 81,109 um2 (doc/gilbert_core.png, drawn from the GDS of the same commit by doc/plot_layout.py). The kit's KLayout DRC finds no error in it and netgen matches it to `ip/gilbert_core.spice`. Its own rows, on the extracted layout:
 
