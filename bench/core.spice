@@ -6,7 +6,8 @@ dahcorr Gilbert core: X divider ratio, X gate capacitance and gate balance
 * supplies, references and the tail current
 vavdd avdd 0 {vdd}
 vavss avss 0 0
-vplate plate 0 {vref}
+vplate plate_s 0 {vref}
+rplate plate_s plate 50
 vvgc vgc 0 {vref}
 vvgx vgx 0 {vgx}
 vvgy vgy 0 {vgy}
@@ -28,8 +29,10 @@ itail tail avss {ibias}
 .ends held_core
 
 xratio ratio_gxp ratio_gxn ratio_pxp ratio_pxp ratio_pxn ratio_pxn plate vgc vgx vgy vcas_s avdd avss out held_core
-vratio_p ratio_pxp 0 dc {vref} ac 1
-vratio_n ratio_pxn 0 dc {vref} ac 1 180
+vratio_p ratio_pxp_s 0 dc {vref} ac 1
+vratio_n ratio_pxn_s 0 dc {vref} ac 1 180
+rratio_p ratio_pxp_s ratio_pxp 1k
+rratio_n ratio_pxn_s ratio_pxn 1k
 
 xanti anti_gxp anti_gxn plate plate plate plate plate vgc vgx vgy vcas_s avdd avss out held_core
 ianti_p 0 anti_gxp dc 0 ac 1

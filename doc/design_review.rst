@@ -131,9 +131,8 @@ Cases L1 to L5 came from that reading.
      - NMOS cascodes M9 and M10 on the X drains, with their gate on a
        switched-capacitor bias (reset to vgc, lifted by about 0.185 avdd when
        shift rises), a wider PMOS mirror and a larger CDAC unit to make room
-       for them. Longer X
-       devices were tried first and cut the conductance by only 30%
-       (``doc/failures.md``).
+       for them. Longer X devices were tried first and cut the conductance by
+       only 30% (``doc/failures.md``).
      - Own rows ``leak`` (time constant at least 100 us), ``zero_code``
        (inputs at zero within 5 LSB) and ``headroom`` (VDS of M4, M6 and M8 at
        least 4 UT at the end of every full-scale window), at every corner, and
@@ -179,8 +178,9 @@ Cases L1 to L5 came from that reading.
        model built from the tail current, C1/CT and the slope factor alone
        would read 16 to 20% high.
      - moderate
-     - With the cascodes the leak is a 1.1 to 2.1 ms time constant, so it
-       costs under 1% of the charge. The model will still take the output
+     - With the cascodes the leak is a 2.0 to 2.7 ms time constant over the
+       corners (whole run of commit b64ec82), so it costs under 1% of the
+       charge. The model will still take the output
        resistance and the top-plate capacitance from the leak bench.
      - ``leak`` prints ``ro_up_meg``, ``ro_down_meg`` and ``ctop_pf`` at every
        corner; ``model_agreement`` once the model exists.

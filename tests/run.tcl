@@ -124,20 +124,29 @@ set helpers {
         return $result
     }
 
-    proc expect_figures {name files expected} {
-        # expected: figure, value and relative tolerance triples, the whole output
-        set result [run_post $name $files]
+    proc printed_figures {name result} {
+        # The figures of a script that must have passed, in the order printed
         if {[dict get $result status] != 0} {
-            fail "$name exited [dict get $result status]: [string trim [dict get $result err]]"
+            return -level 2 -code error \
+                "$name exited [dict get $result status]: [string trim [dict get $result err]]"
         }
-        set names {}
+        set figures {}
         foreach line [split [string trim [dict get $result out]] \n] {
             if {![regexp {^(\w+) = (\S+)$} $line -> figure value]} {
-                fail "$name printed \"$line\""
+                return -level 2 -code error "$name printed \"$line\""
             }
-            lappend names $figure
-            set printed($figure) $value
+            if {[dict exists $figures $figure]} {
+                return -level 2 -code error "$name printed $figure twice"
+            }
+            dict set figures $figure $value
         }
+        return $figures
+    }
+
+    proc expect_figures {name files expected} {
+        # expected: figure, value and relative tolerance triples, the whole output
+        set printed [printed_figures $name [run_post $name $files]]
+        set names [dict keys $printed]
         set wanted {}
         foreach {figure value tolerance} $expected {
             lappend wanted $figure
@@ -146,7 +155,7 @@ set helpers {
             fail "$name printed {$names}, expected {$wanted}"
         }
         foreach {figure value tolerance} $expected {
-            if {[catch {expect_near $printed($figure) $value $tolerance} message]} {
+            if {[catch {expect_near [dict get $printed $figure] $value $tolerance} message]} {
                 fail "$figure: $message"
             }
         }

@@ -559,25 +559,14 @@ case layout_rules.database_unit {
 
 case layout_rules.bench_figures {
     global clean
-    set result [run_bench [gds_file $clean] top]
-    if {[dict get $result status] != 0} {
-        fail "bench exited [dict get $result status]: [string trim [dict get $result err]]"
-    }
-    set names {}
-    foreach line [split [string trim [dict get $result out]] \n] {
-        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            fail "bench printed \"$line\""
-        }
-        lappend names $name
-        set printed($name) $value
-    }
-    expect_equal $names [list {*}{lub_max_um lub_nplus_um2 lub_tie_um2 wide_m1_margin_um wide_m1_violations
+    set printed [printed_figures bench [run_bench [gds_file $clean] top]]
+    expect_equal [dict keys $printed] [list {*}{lub_max_um lub_nplus_um2 lub_tie_um2 wide_m1_margin_um wide_m1_violations
         wide_m1_pairs wide_mn_margin_um wide_mn_violations wide_mn_pairs wide10_margin_um
         wide10_violations wide10_pairs wide_tm2_margin_um wide_tm2_violations wide_tm2_pairs
         via4_mim_min_um via4_mim_violations via4_count mim_count}]
-    expect_near $printed(lub_max_um) 7 1e-6
-    expect_near $printed(wide_mn_margin_um) 0.26 1e-6
-    expect_near $printed(via4_mim_min_um) 1 1e-6
+    expect_near [dict get $printed lub_max_um] 7 1e-6
+    expect_near [dict get $printed wide_mn_margin_um] 0.26 1e-6
+    expect_near [dict get $printed via4_mim_min_um] 1 1e-6
 }
 
 case layout_rules.bench_netlist {

@@ -13,6 +13,12 @@ proc frames {first second over after {sign 1}} {
         [frame_line full_after $sign $after]]
 }
 
+proc edited_frames {index field value} {
+    # The frames 300, 302, -450 and 301 with one field of one line replaced
+    set all [split [string trim [frames 300 302 -450 301]] \n]
+    return [lines {*}[lreplace $all $index $index [set_field [lindex $all $index] $field $value]]]
+}
+
 case overrange.committed_codes {
     # Over-range magnitude 468 against full scale 305
     expect_figures overrange [list codes.txt [case_file overrange_codes.txt]] {
@@ -187,29 +193,21 @@ case overrange.garbled_line {
 }
 
 case overrange.bit_at_mid_supply {
-    set all [split [string trim [frames 300 302 -450 301]] \n]
-    set text [lines {*}[lreplace $all 3 3 [set_field [lindex $all 3] 13 0.6]]]
-    expect_failure overrange [list codes.txt $text] "*line 4*b0*neither*"
+    expect_failure overrange [list codes.txt [edited_frames 3 13 0.6]] "*line 4*b0*neither*"
 }
 
 case overrange.valid_low {
-    set all [split [string trim [frames 300 302 -450 301]] \n]
     foreach index {0 2} {
-        set text [lines {*}[lreplace $all $index $index [set_field [lindex $all $index] 3 0.001]]]
-        expect_failure overrange [list codes.txt $text] "*line [expr {$index + 1}]*valid is low*"
+        expect_failure overrange [list codes.txt [edited_frames $index 3 0.001]] \
+            "*line [expr {$index + 1}]*valid is low*"
     }
 }
 
 case overrange.sign_zero {
-    set all [split [string trim [frames 300 302 -450 301]] \n]
-    set text [lines {*}[lreplace $all 2 2 [set_field [lindex $all 2] 1 0]]]
-    expect_failure overrange [list codes.txt $text] "*line 3*over frame has sign 0*"
+    expect_failure overrange [list codes.txt [edited_frames 2 1 0]] "*line 3*over frame has sign 0*"
 }
 
 case overrange.in_range_sign_differs {
-    set all [split [string trim [frames 300 302 -450 301]] \n]
-    set text [lines {*}[lreplace $all 3 3 [set_field [lindex $all 3] 1 -1]]]
-    expect_failure overrange [list codes.txt $text] "*line 4*full_after*another sign*"
-    set text [lines {*}[lreplace $all 1 1 [set_field [lindex $all 1] 1 -1]]]
-    expect_failure overrange [list codes.txt $text] "*line 2*full_second*another sign*"
+    expect_failure overrange [list codes.txt [edited_frames 3 1 -1]] "*line 4*full_after*another sign*"
+    expect_failure overrange [list codes.txt [edited_frames 1 1 -1]] "*line 2*full_second*another sign*"
 }

@@ -13,7 +13,7 @@ dahcorr is a four-quadrant correlating converter for the sensor port of a low-po
  clk,en,range ─► ctrl (SystemVerilog SAR and frame timing) ─► switches, d[9:0], code[9:0], valid
 ```
 
-Each input reaches its floating gate only through a capacitor divider, so C1/CT scales the tanh argument down and widens the linear range. Switching part of C1 gives both inputs two ranges, ±150 mV and ±600 mV differential peak. The X pairs' drains are cascoded, so the cell's output resistance holds the integrator's leak to a time constant of over 1 ms. The cascode gate vcas is a switched-capacitor bias that draws no current: it is reset to vgc with the floating gates and lifted by about 0.16 avdd when the Y shift is applied, which sets the X drains a fixed step above the X sources at every corner. The cell's output is steered to the top plate for exactly 40 clocks and to the balance node bal otherwise. The comparator is a StrongARM latch behind a preamplifier that is powered only during the ten trials and compares the top plate with a 2 pF hold sampled from bal when the top plate is released.
+Each input reaches its floating gate only through a capacitor divider, so C1/CT scales the tanh argument down and widens the linear range. Switching part of C1 gives both inputs two ranges, ±150 mV and ±600 mV differential peak. The X pairs' drains are cascoded, so the cell's output resistance holds the integrator's leak to a time constant of over 1 ms. The cascode gate vcas is a switched-capacitor bias that draws no current: it is reset to vgc with the floating gates and lifted by about 0.185 avdd when the Y shift is applied, which sets the X drains a fixed step above the X sources at every corner. The cell's output is steered to the top plate for exactly 40 clocks and to the balance node bal otherwise. The comparator is a StrongARM latch behind a preamplifier that is powered only during the ten trials and compares the top plate with a 2 pF hold sampled from bal when the top plate is released.
 
 ## Results
 

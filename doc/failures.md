@@ -32,9 +32,9 @@ The full-scale run at slow_cold (`signoff sim`, schematic) gave a repeat error o
 
 ## Integrator leak through the X devices
 
-The top plate lost about a sixth of its charge over the window. With the gates held at their window levels and the top plate forced 150 mV either side of bal, the cell's output resistance was 3.6 MOhm at tt, 3.0 MOhm at slow_cold and 4.2 MOhm at fast_hot (operating points of the held cell, schematic), which with the 14.5 pF top plate is a time constant of 45 to 60 us against the 20 us window. The X devices set it: at VDS = 0.35 V each drew about 1 nS of drain conductance per nA (197 nS for M4 at tt), from drain-induced barrier lowering, while M8 drew 6 nS. The same resistance turned every 10 mV of top-plate release error into about 7 LSB of offset.
+The top plate lost about a sixth of its charge over the window. With the gates held at their window levels and the top plate forced 150 mV either side of bal, the cell's output resistance was 3.6 MOhm at tt, 3.0 MOhm at slow_cold and 4.2 MOhm at fast_hot (operating points of the held cell in probe decks outside the project, schematic), which with the 14.5 pF top plate is a time constant of 45 to 60 us against the 20 us window. The X devices set it: at VDS = 0.35 V each drew about 1 nS of drain conductance per nA (197 nS for M4 at tt), from drain-induced barrier lowering, while M8 drew 6 nS. The same resistance turned every 10 mV of top-plate release error into about 7 LSB of offset.
 
-Two cures were tried at the held operating point first. Longer X devices at the same width (L from 2 to 6 um) cut M4's conductance only from 197 to 138 nS, far short of the factor of two that 100 us needs. NMOS cascodes on the X drains with an ideal gate bias of vgc + 0.1 avdd gave 30 to 45 MOhm at every corner. The cascodes then went into the cell with their gate on a switched-capacitor bias that draws no static current: the node vcas is reset to vgc with the floating gates and lifted by a fixed share of avdd when shift rises, so the X drains sit a fixed step above the X sources at every corner. To make room for the cascode at slow_cold, the PMOS mirror went from 4 um by 10 um to 12 um by 5 um, which lowers its VSG there from 0.50 to 0.42 V and leaves 0.28 V at fast_hot for the upward swing (it was widened again after the crossing runs, below). In the whole run of commit b64ec82, with the later changes below, the leak bench (`leak`, extracted core) reads a time constant of 1.95 to 2.68 ms over the corners.
+Two cures were tried first in the same probe decks. Longer X devices at the same width (L from 2 to 6 um) cut M4's conductance only from 197 to 138 nS, far short of the factor of two that 100 us needs. NMOS cascodes on the X drains with an ideal gate bias of vgc + 0.1 avdd gave 30 to 45 MOhm at every corner. The cascodes then went into the cell with their gate on a switched-capacitor bias that draws no static current: the node vcas is reset to vgc with the floating gates and lifted by a fixed share of avdd when shift rises, so the X drains sit a fixed step above the X sources at every corner. To make room for the cascode at slow_cold, the PMOS mirror went from 4 um by 10 um to 12 um by 5 um, which lowers its VSG there from 0.50 to 0.42 V and leaves 0.28 V at fast_hot for the upward swing (it was widened again after the crossing runs, below). In the whole run of commit b64ec82, with the later changes below, the leak bench (`leak`, extracted core) reads a time constant of 1.95 to 2.68 ms over the corners.
 
 ## Full-scale code and headroom after the leak was cut
 
