@@ -48,7 +48,8 @@ XSHVN psh shift_n vgc avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps
 XSHVP psh shift_p vgc avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSHGN psh shift_p avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
-* cascode lift plate: avss while shift is low, avdd while high
+* cascode lift plate: avss while shift is low, avdd while high; the plate and its
+* trim are 0.5 pF, which a minimum inverter moves in a few ns
 XDK1P pcas shift_n avdd avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 XDK1N pcas shift_n avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
