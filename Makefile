@@ -75,6 +75,19 @@ signoff: all
 
 check: all test signoff
 
+# Control logic through the stock OpenROAD flow on ihp-sg13g2, routed, with its figures (build/flow)
+.PHONY: flow
+flow:
+	bash flow/run.sh
+
+# Datasheet plots in doc/ from a sign-off run folder (needs gnuplot, which tools/plots.sh installs)
+PLOT_RUN ?= build/signoff/dahcorr
+PLOT_MODEL ?= $(PLOT_RUN)
+.PHONY: plots
+plots:
+	@test -n "$(LABEL)" || { echo "error: give LABEL=..., the run's name for the captions" >&2; exit 1; }
+	tools/plots.sh $(PLOT_RUN) "$(LABEL)" $(PLOT_MODEL)
+
 # One frame at typical with a default input, code printed
 frame: all
 	signoff sim signoff/dahcorr.toml frame --corner tt

@@ -44,7 +44,9 @@ vlow low 0 0
 Xtail ib tail hi avdd 0 tail
 Xcell xp xn yp yn vgc vref tail top bal rst shift inp inp steer hi avdd 0 gilbert
 vstep step 0 pwl(0 0 {10*tck} 0 {10*tck+5n} 0.05 {14*tck} 0.05 {14*tck+5n} -0.05)
-etop top bal step 0 1
+* The forcing source returns its current to ground: a source between top and bal would
+* feed it into the mirror diode and halve the conductance that it reads.
+btop top 0 v=v(bal)+v(step)
 
 * top plate of a second channel: CDAC at midscale, idle preamp and the wire, charged by 100 nA
 * from k = 8
@@ -55,11 +57,11 @@ cwire plate 0 100f
 icharge 0 plate pwl(0 0 {8*tck} 0 {8*tck+5n} 100n)
 
 .control
-save v(top) v(bal) i(etop) v(plate)
+save v(top) v(bal) i(btop) v(plate)
 tran 5n 9u
-meas tran i_mid find i(etop) at=4.95u
-meas tran i_up find i(etop) at=6.95u
-meas tran i_down find i(etop) at=8.95u
+meas tran i_mid find i(btop) at=4.95u
+meas tran i_up find i(btop) at=6.95u
+meas tran i_down find i(btop) at=8.95u
 meas tran v_up find v(top) at=6.95u
 meas tran v_down find v(top) at=8.95u
 meas tran bal_mid find v(bal) at=4.95u

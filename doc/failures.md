@@ -51,3 +51,7 @@ At ss, 1.32 V and 0 C, and at ff, 1.08 V and 70 C (crossing runs of commit b64ec
 ## Strobe overshoot on bare gates
 
 In a tt frame the strobe net rang to 1.72 V and -0.29 V at every trial edge, because the kit's inverters drove bare gates with 100 ps edges and their own gate-drain capacitance kicked the output past the rails. Every control net between the logic and the blocks now carries a wire load estimated from its route length at 0.1 fF/um. In the same frame the strobe then stays between -0.13 and 1.37 V, the DAC bits between -0.12 and 1.34 V and the other nets within 0.1 V of the rails. What is left is the inverter's own kick on the 100 ps input edge, which charges only gates.
+
+## Leak bench read half the conductance
+
+The leak bench forced the top plate with a voltage source between top and bal, so the current that it measured came back into bal, the mirror diode, and the mirror's output followed it. It read about 98 MOhm at tt (whole run of commit b64ec82). The model bench forces the top plate from ground with the gates held at their window levels and read 49 MOhm at tt, and a transient of the same cell with the gates floating on 10 GOhm gave the same current steps. The leak bench now forces the top plate from ground with a behavioural source that follows bal, and reads 49 MOhm and a time constant of 1229 us at tt (`signoff sim` of the leak bench, extracted core). The row (at least 100 us) is still met, and the time constants of the entries above are about twice the true ones.
