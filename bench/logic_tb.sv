@@ -4,7 +4,7 @@
 
 module logic_tb;
 
-  // Model defaults and the bench's supplies, restated for the expected codes
+  // Model parameters and supplies of this bench, passed to the model and used for the expected codes
   localparam real BOLTZMANN = 1.380649e-23;
   localparam real CHARGE = 1.602176634e-19;
   localparam real TEMP_C = 27.0;
@@ -19,6 +19,7 @@ module logic_tb;
   localparam real R_OUT_UP = 170e6;
   localparam real R_OUT_DOWN = 170e6;
   localparam real LSB_PER_VREF = 9.0e-4;
+  localparam real CMP_NOISE = 50e-6;
   localparam real IBIAS = 500e-9;
   localparam real VREF = 0.5;
   localparam real VCM = 0.5;
@@ -43,7 +44,13 @@ module logic_tb;
   logic [9:0] code;
   logic valid;
 
-  dahcorr_model model (
+  dahcorr_model #(
+      .TAIL_GAIN(TAIL_GAIN), .KAPPA_X(KAPPA_X), .KAPPA_Y(KAPPA_Y),
+      .C1_CT_X_LOW(C1_CT_X_LOW), .C1_CT_X_HIGH(C1_CT_X_HIGH),
+      .C1_CT_Y_LOW(C1_CT_Y_LOW), .C1_CT_Y_HIGH(C1_CT_Y_HIGH), .I_OFFSET(0.0),
+      .C_WINDOW(C_WINDOW), .R_OUT_UP(R_OUT_UP), .R_OUT_DOWN(R_OUT_DOWN),
+      .LSB_PER_VREF(LSB_PER_VREF), .CMP_OFFSET(0.0), .CMP_NOISE(CMP_NOISE), .TEMP_C(TEMP_C)
+  ) model (
       .xp(xp), .xn(xn), .yp(yp), .yn(yn), .ibias(IBIAS), .vgc(0.55), .vref(VREF),
       .clk(clk), .en(en), .range(range_hi), .code(code), .valid(valid),
       .avdd(VDD), .avss(0.0), .dvdd(VDD), .dvss(0.0)

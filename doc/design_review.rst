@@ -35,7 +35,10 @@ done about it and the test or run that covers it. Rows of our own are in
      - en low clears the counter, SAR register, code, valid and the sampled
        range on the next clock edge (``rtl/dahcorr_ctrl.sv``). Every channel
        bench starts with en low.
-     - ``logic_reset`` row, pending until the Icarus bench exists.
+     - ``logic_reset`` row: the Icarus reset test starts every register
+       unknown, holds en low for one clock and finds no unknown output (whole
+       run of commit c97958c). ``logic_bench`` also clears en for one clock
+       mid-frame and checks every output on the next edge.
    * - R3
      - An NMOS-only reset switch to vgc is in subthreshold at slow_cold, so
        gates started 0.2 V off need tens of frames to settle and switch
@@ -60,8 +63,8 @@ done about it and the test or run that covers it. Rows of our own are in
      - moderate
      - Both steering edges break before make, from NOR gates with slow
        inverters in the cell.
-     - ``correlation_gain`` and the full-scale rows; ``model_agreement`` once
-       the model exists.
+     - ``correlation_gain`` and the full-scale rows; ``model_agreement``, within
+       1.9% at every corner in the whole run of commit c97958c.
    * - R6
      - With C1/CT = 0.22 the tanh alone at slow_cold gave about 2.3%, so the
        nonlinearity sum passed 3%.
@@ -178,9 +181,14 @@ Cases L1 to L5 came from that reading.
        model built from the tail current, C1/CT and the slope factor alone
        would read 16 to 20% high.
      - moderate
-     - With the cascodes the leak is a 2.0 to 2.7 ms time constant over the
-       corners (whole run of commit b64ec82), so it costs under 1% of the
-       charge. The model will still take the output
-       resistance and the top-plate capacitance from the leak bench.
-     - ``leak`` prints ``ro_up_meg``, ``ro_down_meg`` and ``ctop_pf`` at every
-       corner; ``model_agreement`` once the model exists.
+     - With the cascodes the leak is a 0.98 to 1.34 ms time constant over the
+       corners (whole run of commit c97958c), so it costs about 1% of the
+       charge. The model bench measures the tail current, the slope factors of
+       both pairs, C1/CT of both ranges, the output resistance on both sides
+       of bal and the capacitance of the top plate in the window from block
+       benches at each corner, and the model then reads within 1.9% of the
+       transistors' full-scale code.
+     - ``model_agreement`` at every corner; ``leak`` prints ``ro_up_meg``,
+       ``ro_down_meg`` and ``ctop_pf``; the planted fault
+       ``tests/faults/c1b_plate_on_xp.patch`` moves the model's C1/CT and
+       must fail ``model_full_scale``.

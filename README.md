@@ -13,11 +13,11 @@ dahcorr is a four-quadrant correlating converter for the sensor port of a low-po
  clk,en,range ─► ctrl (SystemVerilog SAR and frame timing) ─► switches, d[9:0], code[9:0], valid
 ```
 
-Each input reaches its floating gate only through a capacitor divider, so C1/CT scales the tanh argument down and widens the linear range. Switching part of C1 gives both inputs two ranges, ±150 mV and ±600 mV differential peak. The X pairs' drains are cascoded, so the cell's output resistance holds the integrator's leak to a time constant of over 1 ms. The cascode gate vcas is a switched-capacitor bias that draws no current: it is reset to vgc with the floating gates and lifted by about 0.185 avdd when the Y shift is applied, which sets the X drains a fixed step above the X sources at every corner. The cell's output is steered to the top plate for exactly 40 clocks and to the balance node bal otherwise. The comparator is a StrongARM latch behind a preamplifier that is powered only during the ten trials and compares the top plate with a 2 pF hold sampled from bal when the top plate is released.
+Each input reaches its floating gate only through a capacitor divider, so C1/CT scales the tanh argument down and widens the linear range. Switching part of C1 gives both inputs two ranges, ±150 mV and ±600 mV differential peak. The X pairs' drains are cascoded, so the cell's output resistance holds the integrator's leak to a time constant of about 1 ms, fifty windows. The cascode gate vcas is a switched-capacitor bias that draws no current: it is reset to vgc with the floating gates and lifted by about 0.185 avdd when the Y shift is applied, which sets the X drains a fixed step above the X sources at every corner. The cell's output is steered to the top plate for exactly 40 clocks and to the balance node bal otherwise. The comparator is a StrongARM latch behind a preamplifier that is powered only during the ten trials and compares the top plate with a 2 pF hold sampled from bal when the top plate is released.
 
 ## Results
 
-The figures below are from the whole runs `signoff run -j 5 signoff/dahcorr.toml` and `signoff run signoff/gilbert_core.toml` of commit b64ec82 on 2026-12-25. The channel run ended SIGNOFF OPEN, with every failing item on the pending list, and the core's run ended SIGNOFF PASS. In every channel bench the Gilbert core (`gilbert_core`) is simulated from its extracted layout, capacitance only, and every other block from its schematic, in ngspice with the kit's models. signoff's own table calls these figures schematic because the other blocks are. The offset row uses the kit's mismatch models with fixed seeds.
+The figures below are from the whole runs `signoff run -j 8 signoff/dahcorr.toml` and `signoff run signoff/gilbert_core.toml` of commit c97958c on 2026-12-25. Both ended SIGNOFF PASS. The stretch noise row, missed at fast_hot, gates nothing, and the three planted faults of the channel (gate reset, model and logic) were each caught. In every channel bench the Gilbert core (`gilbert_core`) is simulated from its extracted layout, capacitance only, and every other block from its schematic, in ngspice with the kit's models. signoff's own table calls these figures schematic because the other blocks are. The offset row uses the kit's mismatch models with fixed seeds. The model rows compare the real-number model, with parameters from block benches at each corner, with three frames of the same transistors, and the logic rows come from Icarus on the RTL and from the routed netlist of the OpenROAD flow. The datasheet (doc/datasheet.md) has the same figures with the model's parameters and the main curves.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -28,17 +28,26 @@ The figures below are from the whole runs `signoff run -j 5 signoff/dahcorr.toml
 | Noise at X, stretch (uV rms) | at most 300 | 253 | 218 | 358 | missed at fast_hot (stretch) |
 | Offset, 30 mismatch samples, mean and 3 sigma (LSB) | ±60 | -23.2 to 27.6 | | | met |
 | Analog power at 31.25 kS/s (uW) | at most 2.5 | 2.207 | | | met |
+| Model full-scale code against the transistors (%) | at most 5 | 1.53 | 1.90 | 0.57 | met |
+| High-range nonlinearity from the model, stretch (%) | at most 3 | 1.92 | 2.30 | 1.52 | met |
 | In-phase 50 kHz sines over the DC full scale | 0.42 to 0.58 | 0.525 | 0.531 | 0.523 | met |
 | Quadrature 50 kHz sines over the DC full scale | at most 0.05 | 0.005 | | | met |
+| Logic bench around the model, failed checks | 0 | 0 | | | met |
+| Reset test, unknown outputs after one clock with en low | 0 | 0 | | | met |
+| Control logic after detailed routing, violations | 0 | 0 | | | met |
+| Worst setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 49.27 | | | met |
+| Worst hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.094 | | | met |
+| Control logic power, typical Liberty (uW, stretch) | reported | 6.62 | | | reported |
 | Repeat of same-sign full-scale frames (LSB, own row) | at most 4 | 1 | 1 | 1 | met |
 | Headroom of M4, M6 and M8 at the end of a full-scale window (UT, own row) | at least 4 | 5.69 | 5.05 | 5.54 | met |
 | Floating gate from vgc after reset (mV, own row) | at most 1 | 0.00 | 0.29 | 0.00 | met |
-| Integrator leak, time constant (us, own row) | at least 100 | 2455 | 2684 | 1950 | met |
+| Integrator leak, time constant (us, own row) | at least 100 | 1229 | 1343 | 977 | met |
 | Code with the inputs at zero, no mismatch (LSB, own row) | ±5 | 1 | 3 | 2 | met |
 | Over-range code beyond the in-range full scale (LSB, own row) | at least 0 | 134 | 129 | 129 | met |
 | Full scale after an over-range frame against after an in-range one (LSB, own row) | at most 4 | 0 | 0 | 0 | met |
+| Least full-scale code of the model, low range (LSB, own row) | 120 to 420 | 193 | 203 | 173 | met |
 
-The offset samples have a mean of 2.2 LSB and a sigma of 8.5 LSB. The full-scale bench also prints the top-plate swing at the end of the window (95, 100 and 84 mV at tt, slow_cold and fast_hot), the least VDS of M4 and M6 there (147, 119 and 176 mV), M8's least VSD (235, 295 and 164 mV) and the wall time of a frame (about 62 s on one thread, with the machine shared by other runs). The noise bench measures C1/CT of the X gates as 0.201, 0.202 and 0.200 and their capacitance as 6.04, 6.60 and 5.47 pF, with xp and xn driven in antiphase. The spec checks of the channel run took 1824 s of wall time on 5 cores while three crossing runs shared the machine. `.ci/run` on a clean clone of commit 0d32b4b, with an empty HOME, took 16 minutes on 8 cores (940 s of spec checks), gave the same figures and ended SIGNOFF OPEN for the channel and SIGNOFF PASS for the core. The model, logic and flow rows are not measured yet and stand on the pending list.
+The offset samples have a mean of 2.2 LSB and a sigma of 8.5 LSB. The full-scale bench also prints the top-plate swing at the end of the window (95, 100 and 84 mV at tt, slow_cold and fast_hot), the least VDS of M4 and M6 there (147, 119 and 176 mV), M8's least VSD (235, 295 and 164 mV) and the wall time of a frame (about 45 s on one thread, with eight runs sharing the machine). The noise bench measures C1/CT of the X gates as 0.201, 0.202 and 0.200 and their capacitance as 6.04, 6.60 and 5.47 pF, with xp and xn driven in antiphase. The spec checks of the channel run took 1033 s of wall time on 8 cores and its fault checks 348 s.
 
 The drawn core is 81,109 um2 (doc/gilbert_core.png, drawn from the GDS of the same commit by doc/plot_layout.py). The kit's KLayout DRC finds no error in it and netgen matches it to `ip/gilbert_core.spice`. Its own rows, on the extracted layout:
 
@@ -88,7 +97,7 @@ Clock k counts 0 to 63, and every control change happens on a rising edge.
 
 ## Using it
 
-The project needs the `signoff` command of this machine, ngspice with Verilator (`ngspice vlnggen`), Tcl with tcllib, Magic, netgen and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`.
+The project needs the `signoff` command of this machine, ngspice with Verilator (`ngspice vlnggen`), Icarus Verilog, Tcl with tcllib, Magic, netgen and KLayout, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. The datasheet's plots also need gnuplot, which `make plots` installs from Debian when it is missing. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`.
 
 To convert one frame at typical, with X at +75 mV and Y at +150 mV in the low range:
 
@@ -98,7 +107,14 @@ It builds the control logic, runs a settling frame and one conversion of the who
 
     make check
 
-The check fails when a configuration ends in anything but SIGNOFF PASS or SIGNOFF OPEN. CI runs `.ci/run`, which installs what it needs and calls `make check`. `make layout` alone writes the core's GDS to `build/layout/gilbert_core.gds`.
+The check fails when a configuration ends in anything but SIGNOFF PASS or SIGNOFF OPEN. CI runs `.ci/run`, which installs what it needs and calls `make check`. `make layout` alone writes the core's GDS to `build/layout/gilbert_core.gds`, and `make flow` takes the control logic through the OpenROAD flow into `build/flow` and prints its routing violations, slacks and power. The flow's `make lvs` fails as installed, so the logic has no LVS.
+
+The model runs on its own in Icarus. model/model_tb.sv reads frames from a file, one a line as label, product sign, range and the differential X and Y in volts, and writes each frame's code:
+
+    iverilog -g2012 -o build/model.vvp model/model_tb.sv model/dahcorr_model.sv rtl/dahcorr_ctrl.sv
+    vvp -n build/model.vvp +stimulus=frames.txt +out=codes.txt
+
+Its parameters default to the block benches' figures at tt in the whole run of commit c97958c. The model bench passes the measured ones of each corner with `-Pmodel_tb.NAME=VALUE`, and the datasheet lists them. `make plots LABEL=...` remakes the datasheet's plots from a whole run in `build/signoff/dahcorr`.
 
 ## Layout of the project
 
@@ -107,12 +123,15 @@ The check fails when a configuration ends in anything but SIGNOFF PASS or SIGNOF
 | `ip/` | One block a file: `gilbert_core` (the drawn devices and dividers), `gilbert_switch`, the level above them `gilbert`, `tail`, `cdac` (typed out by `tools/gen_cdac.tcl`), `preamp`, `latch`, the control wrapper `ctrl` and the channel `dahcorr` |
 | `layout/` | The Magic script that draws the Gilbert core from the kit's generators |
 | `rtl/` | Control logic in SystemVerilog and its d_cosim wrapper |
-| `bench/` | ngspice decks, the noise and layout-rule command benches, and the configuration of the crossing runs outside CI |
-| `tcl/` | Measurement code used by the benches' post scripts, and the layout-rule measurements |
+| `model/` | Real-number model of the channel and its frame harness |
+| `flow/` | OpenROAD flow of the control logic: configuration, constraints and the script that reads its figures |
+| `bench/` | ngspice decks, the noise, model, logic and layout-rule command benches, the Icarus benches, and the configuration of the crossing runs outside CI |
+| `tcl/` | Measurement code of the post scripts and command benches, and the layout-rule measurements |
+| `tools/` | The CDAC netlist generator and the datasheet's plot script |
 | `tests/` | Known-answer tests of the measurement code, their inputs and the planted faults |
 | `signoff/` | Sign-off configurations of the channel (`dahcorr.toml`) and of the drawn core (`gilbert_core.toml`), the copy of the locked limits and the pending list |
-| `doc/` | Design review, design failures, crossing runs and the layout picture with its script |
+| `doc/` | Datasheet and its plots, design review, design failures, crossing runs and the layout picture with its script |
 
-## Not built yet
+## Not met
 
-The real-number model, the logic bench in Icarus and the OpenROAD flow of the control logic are not built yet. Their rows and faults are on the pending list, with every figure that is not met. The crossing runs outside CI are in doc/crossings.md.
+Every row of the specification is built. The stretch noise row is missed at fast_hot, the wiring on each X floating gate is 115 fF against the 50 fF planned, and the analog power at the split-supply crossing is 2.969 uW, outside the 2.5 uW that the specification holds at typical only. These stand on the pending list in `signoff/pending` with three findings about the kit's rule decks, and the crossing runs outside CI are in doc/crossings.md.

@@ -57,15 +57,15 @@ With fs_cm60 at slow_cold the headroom is 4.30 UT, with 101.1 mV on M6 in the lo
 
 ### Integrator leak
 
-The leak bench forces the top plate 50 mV either side of bal with X at zero and Y at full scale, and multiplies the worse output resistance by the top-plate capacitance.
+The leak bench forces the top plate 50 mV either side of bal with X at zero and Y at full scale, and multiplies the worse output resistance by the top-plate capacitance. On b64ec82 its forcing source returned the measured current into bal, which halved the conductance that it read (doc/failures.md). The five leak runs were repeated with the corrected bench on commit c97958c, and the table holds those figures. The runs on b64ec82 had read 1697 to 3135 us.
 
 | Crossing | Output resistance, up (MOhm) | Output resistance, down (MOhm) | Top-plate capacitance (pF) | Time constant (us) | Limit (us) | Row |
 |---|---|---|---|---|---|---|
-| slow_cold_high | 114.5 | 116.5 | 27.38 | 3135 | at least 100 | met |
-| fast_hot_low | 75.2 | 84.3 | 22.57 | 1697 | at least 100 | met |
-| split_supply | 86.4 | 99.1 | 22.56 | 1950 | at least 100 | met |
-| fast_wcs | 86.4 | 99.0 | 27.39 | 2366 | at least 100 | met |
-| slow_bcs | 98.1 | 101.0 | 22.63 | 2220 | at least 100 | met |
+| slow_cold_high | 57.3 | 58.2 | 27.39 | 1569 | at least 100 | met |
+| fast_hot_low | 37.6 | 42.1 | 22.57 | 850 | at least 100 | met |
+| split_supply | 43.3 | 49.5 | 22.56 | 977 | at least 100 | met |
+| fast_wcs | 43.2 | 49.5 | 27.39 | 1185 | at least 100 | met |
+| slow_bcs | 49.1 | 50.5 | 22.63 | 1111 | at least 100 | met |
 
 ### Gate reset
 
@@ -117,7 +117,7 @@ The power row is missed at split_supply, with 2.969 uW against 2.5 uW. The speci
 
 ## Runs
 
-Each command was run once from the project's root on 2026-12-25, with three runs at a time on a machine that other jobs shared. The full-scale runs were started first, then the power and zero-input runs, and the short leak, reset and noise runs last. Every run started on b64ec82 with ip/, bench/, signoff/, layout/ and tools/ unchanged from it. `make all` had nothing to rebuild before the runs.
+Each command was run once from the project's root on 2026-12-25, with three runs at a time on a machine that other jobs shared. The full-scale runs were started first, then the power and zero-input runs, and the short leak, reset and noise runs last. Every run started on b64ec82 with ip/, bench/, signoff/, layout/ and tools/ unchanged from it. `make all` had nothing to rebuild before the runs. The five leak runs were repeated with the same commands on commit c97958c, five at a time, after the leak bench was corrected, and each took under a minute and exited 0.
 
 | Bench | Crossing | Wall time (s) | Exit status |
 |---|---|---|---|
