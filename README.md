@@ -47,7 +47,7 @@ The figures below are from the whole runs `signoff run -j 8 signoff/dahcorr.toml
 | Full scale after an over-range frame against after an in-range one (LSB, own row) | at most 4 | 0 | 0 | 0 | met |
 | Least full-scale code of the model, low range (LSB, own row) | 120 to 420 | 193 | 203 | 173 | met |
 
-The offset samples have a mean of 2.2 LSB and a sigma of 8.5 LSB. The full-scale bench also prints the top-plate swing at the end of the window (95, 100 and 84 mV at tt, slow_cold and fast_hot), the least VDS of M4 and M6 there (147, 119 and 176 mV), M8's least VSD (235, 295 and 164 mV) and the wall time of a frame (about 45 s on one thread, with eight runs sharing the machine). The noise bench measures C1/CT of the X gates as 0.201, 0.202 and 0.200 and their capacitance as 6.04, 6.60 and 5.47 pF, with xp and xn driven in antiphase. The spec checks of the channel run took 1033 s of wall time on 8 cores and its fault checks 348 s.
+The offset samples have a mean of 2.2 LSB and a sigma of 8.5 LSB. The full-scale bench also prints the top-plate swing at the end of the window (95, 100 and 84 mV at tt, slow_cold and fast_hot), the least VDS of M4 and M6 there (147, 119 and 176 mV), M8's least VSD (235, 295 and 164 mV) and the wall time of a frame (about 45 s on one thread, with eight runs sharing the machine). The noise bench measures C1/CT of the X gates as 0.201, 0.202 and 0.200 and their capacitance as 6.04, 6.60 and 5.47 pF, with xp and xn driven in antiphase. The spec checks of the channel run took 1033 s of wall time on 8 cores and its fault checks 348 s. `.ci/run` on a clean clone of commit 542a751, with an empty HOME, took 25 minutes on 8 cores (1182 s of spec checks and 303 s of fault checks), gave the same figures and ended SIGNOFF PASS for both configurations.
 
 The drawn core is 81,109 um2 (doc/gilbert_core.png, drawn from the GDS of the same commit by doc/plot_layout.py). The kit's KLayout DRC finds no error in it and netgen matches it to `ip/gilbert_core.spice`. Its own rows, on the extracted layout:
 
