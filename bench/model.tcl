@@ -121,6 +121,9 @@ alter vinpb dc=0
         TEMP_C $SIGNOFF_TEMP IBIAS $SIGNOFF_IBIAS VREF $SIGNOFF_VREF VDD $SIGNOFF_VDD]] $stimulus]
 
     # Transistor frames: settling, then the positive and negative low-range full scale
+    # The harness and the levels above the leaf cells are read from bench/ and ip/ with the leaf
+    # files left out, so every leaf is the sign-off netlist's; a second definition would show as
+    # "redefinition" in the log and stop the bench.
     set skip [netlist_cells $SIGNOFF_NETLIST]
     set harness [flatten [file join $root bench channel.inc] $skip \
         [list {$ROOT} $root {$PDK_ROOT} $PDK_ROOT]]

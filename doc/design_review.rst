@@ -171,9 +171,9 @@ Cases L1 to L5 came from that reading.
      - Units of one gate in column strips with their own straps, the gate
        buses in a channel between the two halves of the array, a Metal5 tab
        for every Via4. The noise bench and the core bench drive the X gates in
-       antiphase. The wiring on each X gate is 115 fF, not the 50 fF planned,
-       but gxp and gxn agree within 1 fF, and this figure stays on the pending
-       list.
+       antiphase. The wiring on each X gate is 115 to 116 fF (extraction in
+       the whole run of commit c97958c), not the 50 fF planned, but gxp and
+       gxn agree within 1 fF, and this figure stays on the pending list.
      - Own rows ``c1_ct_x``, ``gate_mismatch_ff`` and ``via4_mim_space`` in
        ``signoff/gilbert_core.toml``; ``noise.c1_ct``.
    * - L5

@@ -49,7 +49,7 @@ The figures below are from the whole runs `signoff run -j 8 signoff/dahcorr.toml
 
 The offset samples have a mean of 2.2 LSB and a sigma of 8.5 LSB. The full-scale bench also prints the top-plate swing at the end of the window (95, 100 and 84 mV at tt, slow_cold and fast_hot), the least VDS of M4 and M6 there (147, 119 and 176 mV), M8's least VSD (235, 295 and 164 mV) and the wall time of a frame (about 45 s on one thread, with eight runs sharing the machine). The noise bench measures C1/CT of the X gates as 0.201, 0.202 and 0.200 and their capacitance as 6.04, 6.60 and 5.47 pF, with xp and xn driven in antiphase. The spec checks of the channel run took 1033 s of wall time on 8 cores and its fault checks 348 s. `.ci/run` on a clean clone of commit 542a751, with an empty HOME, took 25 minutes on 8 cores (1182 s of spec checks and 303 s of fault checks), gave the same figures and ended SIGNOFF PASS for both configurations.
 
-The drawn core is 81,109 um2 (doc/gilbert_core.png, drawn from the GDS of the same commit by doc/plot_layout.py). The kit's KLayout DRC finds no error in it and netgen matches it to `ip/gilbert_core.spice`. Its own rows, on the extracted layout:
+The drawn core is 81,109 um2 (doc/gilbert_core.png, drawn by doc/plot_layout.py from the GDS of commit b64ec82, whose layout script is unchanged since). The kit's KLayout DRC finds no error in it and netgen matches it to `ip/gilbert_core.spice`. Its own rows, on the extracted layout:
 
 | Row of `signoff/gilbert_core.toml` | Limit | Figure |
 |---|---|---|
@@ -60,7 +60,7 @@ The drawn core is 81,109 um2 (doc/gilbert_core.png, drawn from the GDS of the sa
 | Space beside lines over 10 um wide and long less 0.6 um (um) | at least 0 | 0.00 |
 | Via4 to MIM (um) | at least 0.81 | 1.03 |
 
-The core has no Metal1 wider than 0.3 um beside another and no TopMetal2 wider than 5 um, so those two margins print 1000, the script's mark for nothing to measure. The wiring on each X floating gate is 115 fF against the 50 fF planned, and stays on the pending list.
+The core has no Metal1 wider than 0.3 um beside another and no TopMetal2 wider than 5 um, so those two margins print 1000, the script's mark for nothing to measure. The wiring on each X floating gate is 116 fF on gxp and 115 fF on gxn (the extraction in the core run above), against the 50 fF planned, and stays on the pending list.
 
 ## Ports
 
@@ -134,4 +134,4 @@ Its parameters default to the block benches' figures at tt in the whole run of c
 
 ## Not met
 
-Every row of the specification is built. The stretch noise row is missed at fast_hot, the wiring on each X floating gate is 115 fF against the 50 fF planned, and the analog power at the split-supply crossing is 2.969 uW, outside the 2.5 uW that the specification holds at typical only. These stand on the pending list in `signoff/pending` with three findings about the kit's rule decks, and the crossing runs outside CI are in doc/crossings.md.
+Every row of the specification is built. The stretch noise row is missed at fast_hot (358 uV in the whole run of commit c97958c), the wiring on each X floating gate is 115 to 116 fF on the same run's extraction against the 50 fF planned, and the analog power at the split-supply crossing is 2.969 uW (crossing run of commit b64ec82), above 2.5 uW, which the specification holds at typical only. These stand on the pending list in `signoff/pending` with three findings about the kit's rule decks, and the crossing runs outside CI are in doc/crossings.md.

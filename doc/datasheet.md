@@ -128,7 +128,7 @@ The plots are made by `make plots LABEL="c97958c, whole"` (tools/plots.tcl with 
 
 ## Layout
 
-The Gilbert core is drawn from the kit's generators by layout/gilbert_core.tcl. It measures 81,109 um2, passes the kit's KLayout DRC and matches its schematic in netgen (`signoff run signoff/gilbert_core.toml`, SIGNOFF PASS).
+The Gilbert core is drawn from the kit's generators by layout/gilbert_core.tcl. It measures 81,109 um2, passes the kit's KLayout DRC and matches its schematic in netgen (`signoff run signoff/gilbert_core.toml` of commit c97958c, SIGNOFF PASS). The picture is drawn by doc/plot_layout.py from the GDS of commit b64ec82, whose layout script is unchanged since.
 
 ![Gilbert core layout](gilbert_core.png)
 
@@ -138,4 +138,4 @@ model/dahcorr_model.sv has the channel's ports, with the analog inputs as real, 
 
 ## Not met
 
-The stretch noise row (300 uV) is missed at fast_hot with 358 uV. The wiring on each X floating gate is 115 fF on the extracted core, against the 50 fF planned, although gxp and gxn agree within 1 fF. At the split-supply crossing (ff, avdd 1.32 V, dvdd 1.08 V, 70 C) the analog power is 2.969 uW, outside the 2.5 uW that the specification holds at typical only (doc/crossings.md). These items stand on the pending list in signoff/pending with three findings about the kit's rule decks.
+The stretch noise row (300 uV) is missed at fast_hot with 358 uV. The wiring on each X floating gate is 116 fF on gxp and 115 fF on gxn in the extraction of the same run, against the 50 fF planned, although the two agree within 1 fF. At the split-supply crossing (ff, avdd 1.32 V, dvdd 1.08 V, 70 C) the analog power is 2.969 uW in the crossing run of commit b64ec82 (doc/crossings.md), above 2.5 uW, which the specification holds at typical only. These items stand on the pending list in signoff/pending with three findings about the kit's rule decks.

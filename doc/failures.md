@@ -55,3 +55,11 @@ In a tt frame the strobe net rang to 1.72 V and -0.29 V at every trial edge, bec
 ## Leak bench read half the conductance
 
 The leak bench forced the top plate with a voltage source between top and bal, so the current that it measured came back into bal, the mirror diode, and the mirror's output followed it. It read about 98 MOhm at tt (whole run of commit b64ec82). The model bench forces the top plate from ground with the gates held at their window levels and read 49 MOhm at tt, and a transient of the same cell with the gates floating on 10 GOhm gave the same current steps. The leak bench now forces the top plate from ground with a behavioural source that follows bal, and reads 49 MOhm and a time constant of 1229 us at tt (`signoff sim` of the leak bench, extracted core). The row (at least 100 us) is still met, and the time constants of the entries above are about twice the true ones.
+
+## Model bench without an operating point at slow_cold
+
+The first model bench measured the window capacitance with the preamplifier on the top plate. At slow_cold (`signoff sim` of the model bench) every operating point of that deck failed in Newton, gmin and source stepping and came only from ngspice's transient ramp, and the log's broken warning lines stopped the bench. In the window the preamplifier is off, so its tail and its hold float, and the rhigh loads reported voltages beyond their model's range during the search. The preamplifier was taken off that deck, which leaves out a few tens of fF against 25 pF, and the deck then converged at all three corners. The DAC-step deck, which keeps the preamplifier with its hold tied to bal until the release, was not affected.
+
+## First model fault caught at one corner only
+
+The first slip planted for the model's own full-scale row drew the lower device of the tail's output branch 16 um long in place of 8 um. The upper device of the self-cascode took up part of the change, so the tail current fell only to 0.59 to 0.68 of ibias, and the row (at least 120 LSB) failed at fast_hot alone with 103 LSB (a fault check run on the work that became commit c97958c). The planted fault is now the C1b plate of the xn gate switched to xp, which cuts C1/CT of the X gates to a quarter and gives 51 LSB at tt (model, against 54 LSB on the transistors).
