@@ -93,12 +93,17 @@ alter vinpb dc=0
     positive $lsb_per_vref "DAC step"
 
     # Comparator noise
-    # The preamp's noise with the latch as its load, and the kT/C that the hold keeps from bal.
-    # The latch's own regeneration noise is not in a .noise analysis and is left out.
+    # The preamp's noise with the latch as its load, the kT/C that the hold keeps from bal, and
+    # the estimate of the latch's integration-phase noise over the preamp's gain.
     set log [run_deck $dir model_noise "* model bench, comparator noise\n[noise_deck \
         $SIGNOFF_HEADER $SIGNOFF_NETLIST $vbal]"]
-    set cmp_noise [expr {[positive [value_of $log onoise_total] "output noise"]
-        / [positive [value_of $log gain] "preamp gain"]}]
+    set preamp_gain [positive [value_of $log gain] "preamp gain"]
+    set preamp_noise [expr {[positive [value_of $log onoise_total] "output noise"] / $preamp_gain}]
+    set spectrum [file join $dir latch_noise.txt]
+    set log [run_deck $dir model_latch "* model bench, latch integration phase\n[latch_deck \
+        $SIGNOFF_HEADER $SIGNOFF_NETLIST $vbal $spectrum]"]
+    set latch_noise [lindex [latch_input_noise $log $spectrum] 0]
+    set cmp_noise [rss $preamp_noise [expr {$latch_noise / $preamp_gain}]]
 
     # Model frames
     set parameters [dict create \

@@ -27,11 +27,22 @@ meas tran vref_v avg v(vref) from=$&from to=$&to
 meas tran vgc_v avg v(vgc) from=$&from to=$&to
 meas tran bias_a avg v(bias_value) from=$&from to=$&to
 meas tran valid_high max v(valid) from=$&from to=$&to
+* Each host source counts with the power that it delivers, and one that sinks on average
+* counts as zero, because a host buffer burns what it sinks.
 let avdd_uw = -1e6 * avdd_a * avdd_v
 let vref_uw = -1e6 * vref_a * vref_v
 let vgc_uw = -1e6 * vgc_a * vgc_v
 let bias_uw = 1e6 * bias_a * avdd_v
-let power_uw = avdd_uw + vref_uw + bias_uw
+if avdd_uw lt 0
+  let avdd_uw = 0
+end
+if vref_uw lt 0
+  let vref_uw = 0
+end
+if vgc_uw lt 0
+  let vgc_uw = 0
+end
+let power_uw = avdd_uw + vref_uw + vgc_uw + bias_uw
 echo "avdd_uw = $&avdd_uw"
 echo "vref_uw = $&vref_uw"
 echo "vgc_uw = $&vgc_uw"

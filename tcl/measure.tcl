@@ -302,6 +302,65 @@ proc ::dahcorr::ktc_input {kelvin total_cap input_cap} {
     return [expr {sqrt(2.0 * $boltzmann * $kelvin * $total_cap) / $input_cap}]
 }
 
+proc ::dahcorr::ktc_voltage {kelvin cap} {
+    variable boltzmann
+    set kelvin [positive $kelvin temperature]
+    set cap [positive $cap capacitance]
+    return [expr {sqrt($boltzmann * $kelvin / $cap)}]
+}
+
+proc ::dahcorr::integrator_gain {gm g_out window cap} {
+    # Top-plate volts per volt of X held over the window: gm tau (1 - exp(-T / tau)) / C with
+    # tau = C / g_out, the leak of the cell's output conductance included
+    set gm [positive $gm transconductance]
+    set g_out [number $g_out "output conductance"]
+    set window [positive $window "window length"]
+    set cap [positive $cap capacitance]
+    if {$g_out < 0} {
+        return -code error "output conductance $g_out is negative"
+    }
+    set ratio [expr {$g_out * $window / $cap}]
+    if {$ratio < 1e-9} {
+        return [expr {$gm * $window / $cap}]
+    }
+    return [expr {$gm * $window / $cap * (1.0 - exp(-$ratio)) / $ratio}]
+}
+
+proc ::dahcorr::latch_noise {freqs density cap vtn current gm} {
+    # Input noise of a StrongARM's integration phase. The pair's drain currents are integrated
+    # on the drain capacitance until the drains have fallen by the threshold of the
+    # cross-coupled devices, t = Cp V_Tn / I, so the differential current noise is averaged
+    # over t (sinc^2 weight) and referred to the input by gm. For white noise this is
+    # 4 k T gamma (I / gm) / (Cp V_Tn). Returns the rms input noise and t.
+    set cap [positive $cap "drain capacitance"]
+    set vtn [positive $vtn threshold]
+    set current [positive $current "drain current"]
+    set gm [positive $gm transconductance]
+    set time [expr {$cap * $vtn / $current}]
+    return [list [expr {[window_noise $freqs $density $time] / $gm}] $time]
+}
+
+proc ::dahcorr::level_error {targets reached} {
+    # Largest distance of a reached level from its target, over the targets' names
+    if {[catch {dict size $targets} count] || $count == 0} {
+        return -code error "no target levels"
+    }
+    if {[catch {dict size $reached}]} {
+        return -code error "reached levels are not name and value pairs"
+    }
+    set worst 0.0
+    dict for {name target} $targets {
+        if {![dict exists $reached $name]} {
+            return -code error "no level of $name"
+        }
+        set distance [expr {abs([number [dict get $reached $name] $name] - [number $target $name])}]
+        if {$distance > $worst} {
+            set worst $distance
+        }
+    }
+    return $worst
+}
+
 proc ::dahcorr::rss {args} {
     if {[llength $args] == 0} {
         return -code error "nothing to sum"

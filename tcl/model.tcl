@@ -117,13 +117,29 @@ meas tran top_full find v(top) at=4.9u
     return $text
 }
 
-proc ::dahcorr::noise_deck {header netlist vbal} {
+proc ::dahcorr::noise_deck {header netlist vbal {hold tied}} {
+    # With the hold tied to bal its switch adds the hold's kT/C to the preamp's noise. Released,
+    # as during the trials, the hold is kept at bal by a noiseless 1 Gohm alone.
     set text [comparator_supplies $header $netlist]
+    switch -- $hold {
+        tied {
+            set tie hi
+            set keep ""
+        }
+        released {
+            set tie 0
+            set keep "rkeep xpre.hold bal 1g noisy=0"
+        }
+        default {
+            return -code error "hold \"$hold\" is neither tied nor released"
+        }
+    }
     append text "
 vbal bal 0 $vbal
 vtop top 0 dc $vbal ac 0
-Xpre top bal vref hi 0 hi ib outp outn avdd 0 preamp
+Xpre top bal vref $tie 0 hi ib outp outn avdd 0 preamp
 Xlatch outp outn 0 cmp avdd 0 latch
+$keep
 .control
 op
 alter vtop acmag=1
@@ -137,6 +153,86 @@ print onoise_total
 .end
 "
     return $text
+}
+
+proc ::dahcorr::hold_deck {header netlist vbal} {
+    # The hold's capacitance as sampled at the release from bal, preamp off
+    set text [comparator_supplies $header $netlist]
+    append text "
+vbal_src bal_s 0 $vbal
+rbal bal_s bal 1g noisy=0
+ibal 0 bal dc 0 ac 1
+vtop top 0 $vbal
+Xpre top bal vref hi 0 0 ib outp outn avdd 0 preamp
+Xlatch outp outn 0 cmp avdd 0 latch
+.control
+ac lin 1 100k 100k
+let c_hold = imag(1 / v(bal)) / (2 * pi * 100e3)
+print c_hold
+.endc
+.end
+"
+    return $text
+}
+
+proc ::dahcorr::latch_deck {header netlist vbal spectrum} {
+    # The latch at the middle of its integration phase behind the powered preamp: strobe high,
+    # the pair's drains forced halfway down the threshold of the cross-coupled NMOS and the
+    # regenerating nodes still at avdd. The B source carries the differential drain current,
+    # noiselessly, for .noise.
+    set text [comparator_supplies $header $netlist]
+    append text "
+vbal bal 0 $vbal
+vtop top 0 $vbal
+Xpre top bal vref hi 0 hi ib outp outn avdd 0 preamp
+Xlatch outp outn hi cmp avdd 0 latch
+vdrainp xlatch.drainp 0 dc {vdd - 0.2} ac 0
+vdrainn xlatch.drainn 0 dc {vdd - 0.2}
+vlatchp xlatch.latchp avdd 0
+vlatchn xlatch.latchn avdd 0
+bsense sense 0 v = i(vdrainp) - i(vdrainn)
+.control
+op
+let threshold = @n.xlatch.xm3.nsg13_lv_nmos\[vth\]
+let drain = v(avdd) - threshold / 2
+alter vdrainp dc = \$&drain
+alter vdrainn dc = \$&drain
+op
+let latch_vtn = @n.xlatch.xm3.nsg13_lv_nmos\[vth\]
+let latch_id = @n.xlatch.xm1.nsg13_lv_nmos\[ids\]
+let latch_gm = @n.xlatch.xm1.nsg13_lv_nmos\[gm\]
+print latch_vtn latch_id latch_gm
+alter vdrainp acmag=1
+ac lin 1 1g 1g
+let latch_cp = abs(imag(i(vdrainp))) / (2 * pi * 1e9)
+print latch_cp
+alter vdrainp acmag=0
+noise v(sense) vdrainp dec 10 1 100g
+setplot previous
+wrdata $spectrum onoise_spectrum
+.endc
+.end
+"
+    return $text
+}
+
+proc ::dahcorr::latch_input_noise {log spectrum} {
+    # The latch's integration-phase noise at its input, and its integration time, from a run of
+    # latch_deck
+    set freqs {}
+    set density {}
+    foreach row [read_columns $spectrum 2] {
+        lappend freqs [lindex $row 0]
+        lappend density [lindex $row 1]
+    }
+    if {[llength $freqs] < 100} {
+        return -code error "[file tail $spectrum] has [llength $freqs] points"
+    }
+    set values {}
+    foreach name {latch_cp latch_vtn latch_id latch_gm} {
+        lappend values [value_of $log $name]
+    }
+    return [latch_noise $freqs $density {*}$values]
 }
 
 # Model runs

@@ -107,6 +107,97 @@ case ktc_input.bad_input {
     expect_error {dahcorr::ktc_input 300 5.7e-12 pF} "*not a number*"
 }
 
+# ktc_voltage
+case ktc_voltage.values {
+    # sqrt(k T / C): 300 K on 1 pF is 64.358 uV, 343.15 K on 25 pF is 13.766 uV
+    expect_near [dahcorr::ktc_voltage 300 1e-12] 64.357959880655e-6 1e-9
+    expect_near [dahcorr::ktc_voltage 343.15 25e-12] 13.7661861726478e-6 1e-9
+    # four times the capacitance halves it
+    expect_near [expr {[dahcorr::ktc_voltage 300 1e-12] / [dahcorr::ktc_voltage 300 4e-12]}] 2 1e-12
+}
+
+case ktc_voltage.bad_input {
+    expect_error {dahcorr::ktc_voltage 0 1e-12} "*not positive*"
+    expect_error {dahcorr::ktc_voltage 300 -1e-12} "*not positive*"
+    expect_error {dahcorr::ktc_voltage 300 1pF} "*not a number*"
+}
+
+# integrator_gain
+case integrator_gain.no_leak {
+    # 677 nS for 20 us on 22.7 pF: 0.596476 V/V
+    expect_near [dahcorr::integrator_gain 677e-9 0 20e-6 22.7e-12] 0.596475770925110 1e-12
+}
+
+case integrator_gain.leak {
+    # tau = 25 pF / 25 nS = 1 ms: 1 uS x 1 ms (1 - exp(-0.02)) / 25 pF = 0.792053 V/V
+    expect_near [dahcorr::integrator_gain 1e-6 25e-9 20e-6 25e-12] 0.79205306772979 1e-12
+    # tau equal to the window: (1 - 1/e) of the leak-free gain
+    expect_near [dahcorr::integrator_gain 1e-6 1.25e-6 20e-6 25e-12] \
+        [expr {0.8 * (1 - exp(-1))}] 1e-12
+    # a tiny conductance gives the leak-free gain
+    expect_near [dahcorr::integrator_gain 1e-6 1e-20 20e-6 25e-12] 0.8 1e-9
+}
+
+case integrator_gain.bad_input {
+    expect_error {dahcorr::integrator_gain 0 0 20e-6 25e-12} "*not positive*"
+    expect_error {dahcorr::integrator_gain 1e-6 -1e-9 20e-6 25e-12} "*negative*"
+    expect_error {dahcorr::integrator_gain 1e-6 0 20e-6 0} "*not positive*"
+    expect_error {dahcorr::integrator_gain 1e-6 nS 20e-6 25e-12} "*not a number*"
+}
+
+# latch_noise
+case latch_noise.white {
+    # Differential current noise 2 x 4 k T gamma gm with gamma = 1 at 343.15 K, gm = 100 uS,
+    # I = 6 uA, Cp = 25 fF, V_Tn = 0.3 V: t = 1.25 ns and sigma^2 = 4 k T (I / gm) / (Cp V_Tn),
+    # 0.3894 mV rms. The grid runs far past 1 / t so the white noise is all counted.
+    set kt4 [expr {4 * 1.380649e-23 * 343.15}]
+    set white [expr {sqrt(2 * $kt4 * 100e-6)}]
+    set freqs [log_grid 1 1e13 10]
+    set density [lrepeat [llength $freqs] $white]
+    lassign [dahcorr::latch_noise $freqs $density 25e-15 0.3 6e-6 100e-6] sigma time
+    expect_near $time 1.25e-9 1e-12
+    expect_near $sigma [expr {sqrt($kt4 * 0.06 / (25e-15 * 0.3))}] 2e-3
+    expect_near $sigma 389.37e-6 2e-3
+}
+
+case latch_noise.scales {
+    # Four times the drain capacitance halves the noise, four times the current doubles it
+    set freqs [log_grid 1 1e13 10]
+    set density [lrepeat [llength $freqs] 1e-12]
+    set base [lindex [dahcorr::latch_noise $freqs $density 25e-15 0.3 6e-6 100e-6] 0]
+    expect_near [lindex [dahcorr::latch_noise $freqs $density 100e-15 0.3 6e-6 100e-6] 0] \
+        [expr {$base / 2}] 3e-3
+    expect_near [lindex [dahcorr::latch_noise $freqs $density 25e-15 0.3 24e-6 100e-6] 0] \
+        [expr {$base * 2}] 3e-3
+}
+
+case latch_noise.bad_input {
+    set freqs [log_grid 1 1e13 10]
+    set density [lrepeat [llength $freqs] 1e-12]
+    expect_error {dahcorr::latch_noise $freqs $density 0 0.3 6e-6 100e-6} "*not positive*"
+    expect_error {dahcorr::latch_noise $freqs $density 25e-15 0.3 -6e-6 100e-6} "*not positive*"
+    expect_error {dahcorr::latch_noise $freqs $density 25e-15 V 6e-6 100e-6} "*not a number*"
+    expect_error {dahcorr::latch_noise $freqs [lrange $density 1 end] 25e-15 0.3 6e-6 100e-6} \
+        "*frequencies against*"
+}
+
+# level_error
+case level_error.worst_in_both_orders {
+    set targets {gxp 0.551 gxn 0.552 vcas 0.794}
+    expect_near [dahcorr::level_error $targets {gxp 0.5515 gxn 0.5550 vcas 0.7930}] 3e-3 1e-9
+    expect_near [dahcorr::level_error $targets {gxp 0.5540 gxn 0.5525 vcas 0.7930}] 3e-3 1e-9
+    # below the target counts as above it
+    expect_near [dahcorr::level_error $targets {gxp 0.551 gxn 0.552 vcas 0.790}] 4e-3 1e-9
+    expect_near [dahcorr::level_error $targets {gxp 0.551 gxn 0.552 vcas 0.794}] 0 1e-12
+}
+
+case level_error.bad_input {
+    expect_error {dahcorr::level_error {gxp 0.551 gxn 0.552} {gxp 0.551}} "*no level of gxn*"
+    expect_error {dahcorr::level_error {} {gxp 0.551}} "*no target*"
+    expect_error {dahcorr::level_error {gxp 0.551} {gxp V}} "*not a number*"
+    expect_error {dahcorr::level_error {gxp 0.551} {gxp}} "*not name and value*"
+}
+
 # rss
 case rss.values {
     expect_near [dahcorr::rss 3 4] 5 1e-15
