@@ -10,15 +10,27 @@ XB3 clock strobeb avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=
 XB4 clock strobeb avss avss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Clocked tail
-XM0 source clock avss avss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The long limiter works in triode with its gate on avdd, so clock drives only the
+* small switch. It holds the pair near 2.7 to 6.6 uA a side over the corners.
+XM0 tail clock avss avss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM7 source avdd tail avss sg13_lv_nmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Input pair
-* 1 um2 per device, about 5.5 mV sigma of pair offset, divided by the preamp gain.
-XM1 drainp inp source avss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM2 drainn inn source avss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* W/L of 10 keeps I/gm near 60 mV at fast_hot, so the integration noise stays low.
+* The area, 0.9 um2 per device and about 5.8 mV sigma of pair offset, is bounded by
+* kickback. After a decision the pair's gate charge is drawn from the preamp outputs,
+* and a larger pair pushes the preamp's pair into triode at fast_hot.
+XM1 drainp inp source avss sg13_lv_nmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XM2 drainn inn source avss sg13_lv_nmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* Drain capacitors, 24 fF
+* They set the integration time, and with it the input noise.
+XCP drainp avss cap_cmim w=4u l=4u
+XCN drainn avss cap_cmim w=4u l=4u
 
 * Cross-coupled pairs
 * latchn falls when inp is higher.
+* Short NMOS for the highest threshold, by which the drains fall before regeneration.
 XM3 latchn latchp drainp avss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4 latchp latchn drainn avss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM5 latchn latchp avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -20,10 +20,11 @@ XEI2 penb pen avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=
 XEI3 penon penb avdd avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XEI4 penon penb avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* Hold capacitor, 2 pF
-* The pair's gate charge rises when the preamp is powered, and 2 pF keeps the
-* step it leaves on the hold near 0.85 mV at tt, against 0.11 mV on the top plate.
-XCH hold avss cap_cmim w=36.5u l=36.5u
+* Hold capacitor, 4 pF
+* Its kT/C, sampled when it leaves bal, is a term of the conversion noise, 61 uV at X
+* at fast_hot. It also halves the step that the pair's gate charge leaves on it when
+* the preamp is powered, about 0.4 mV at tt against 0.11 mV on the top plate.
+XCH hold avss cap_cmim w=51.6u l=51.6u
 
 * Hold to bal
 * Small switches keep the charge injected onto the hold near 0.2 fC.
@@ -31,7 +32,7 @@ XTN hold tieon bal avss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=
 XTP hold tieb bal avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Hold to vref
-* 22 kohm at worst at slow_cold, so the hold reaches vref in one clock.
+* 22 kohm at worst at slow_cold, 90 ns on the hold, so it reaches vref in one clock.
 XPN hold pullon vref avss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPP hold pullb vref avdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -46,10 +47,12 @@ XM2 outp hold common avss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u
 XL1 outn avdd avss rhigh w=0.5e-6 l=100e-6
 XL2 outp avdd avss rhigh w=0.5e-6 l=100e-6
 
-* Output capacitors, 50 fF
-* They hold the latch's kickback below the level that pushes the pair into triode.
-XCP outp avss cap_cmim w=5.8u l=5.8u
-XCN outn avss cap_cmim w=5.8u l=5.8u
+* Output capacitors, 87 fF
+* They set the output time constant to 29 ns at slow_cold (24 ns at tt, 17 ns at
+* fast_hot), which still settles each trial's residue before the strobe, and cut the
+* noise bandwidth. They also take the latch's kickback.
+XCP outp avss cap_cmim w=7.6u l=7.6u
+XCN outn avss cap_cmim w=7.6u l=7.6u
 
 * Power switch
 XS common penon tail avss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

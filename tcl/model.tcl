@@ -176,16 +176,19 @@ print c_hold
 }
 
 proc ::dahcorr::latch_deck {header netlist vbal spectrum} {
-    # The latch at the middle of its integration phase behind the powered preamp: strobe high,
-    # the pair's drains forced halfway down the threshold of the cross-coupled NMOS and the
-    # regenerating nodes still at avdd. The B source carries the differential drain current,
+    # The latch at the middle of its integration phase: strobe high, the pair's drains forced
+    # halfway down the threshold of the cross-coupled NMOS and the regenerating nodes still at
+    # avdd. Its inputs sit at the powered preamp's output level from noiseless sources, so the
+    # preamp's noise is not counted twice. The B source carries the differential drain current,
     # noiselessly, for .noise.
     set text [comparator_supplies $header $netlist]
     append text "
 vbal bal 0 $vbal
 vtop top 0 $vbal
 Xpre top bal vref hi 0 hi ib outp outn avdd 0 preamp
-Xlatch outp outn hi cmp avdd 0 latch
+vinp inp 0 {vdd - 0.3}
+vinn inn 0 {vdd - 0.3}
+Xlatch inp inn hi cmp avdd 0 latch
 vdrainp xlatch.drainp 0 dc {vdd - 0.2} ac 0
 vdrainn xlatch.drainn 0 dc {vdd - 0.2}
 vlatchp xlatch.latchp avdd 0
@@ -195,13 +198,17 @@ bsense sense 0 v = i(vdrainp) - i(vdrainn)
 op
 let threshold = @n.xlatch.xm3.nsg13_lv_nmos\[vth\]
 let drain = v(avdd) - threshold / 2
+let input = (v(outp) + v(outn)) / 2
 alter vdrainp dc = \$&drain
 alter vdrainn dc = \$&drain
+alter vinp dc = \$&input
+alter vinn dc = \$&input
 op
 let latch_vtn = @n.xlatch.xm3.nsg13_lv_nmos\[vth\]
 let latch_id = @n.xlatch.xm1.nsg13_lv_nmos\[ids\]
 let latch_gm = @n.xlatch.xm1.nsg13_lv_nmos\[gm\]
-print latch_vtn latch_id latch_gm
+let latch_input = v(inp)
+print latch_vtn latch_id latch_gm latch_input
 alter vdrainp acmag=1
 ac lin 1 1g 1g
 let latch_cp = abs(imag(i(vdrainp))) / (2 * pi * 1e9)
