@@ -23,7 +23,7 @@ XEI4 penon penb avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 * Hold capacitor, 4 pF
 * Its kT/C, sampled when it leaves bal, is a term of the conversion noise, 61 uV at X
 * at fast_hot. It also halves the step that the pair's gate charge leaves on it when
-* the preamp is powered, about 0.4 mV at tt against 0.11 mV on the top plate.
+* the preamp is powered, which was 0.85 mV at tt on 2 pF.
 XCH hold avss cap_cmim w=51.6u l=51.6u
 
 * Hold to bal
