@@ -22,7 +22,7 @@ dahcorr::post noise {
     set circuit [window_cell $SIGNOFF_HEADER $SIGNOFF_NETLIST $vgc $vcm $ypeak]
     set levels [window_levels $dir $circuit]
     set vbal [dict get $levels vbal]
-    set holds [hold_sources $dir $circuit $levels]
+    set holds [dict filter $levels key gxp gxn gyp gyn vcas]
 
     # Cell small signal and noise
     # The output goes to a noiseless 1 Mohm load at the balance level in place of the top
@@ -69,7 +69,7 @@ wrdata [file join $dir onoise.txt] onoise_spectrum
     foreach gate {gxp gxn gyp gyn vcas} {
         dict set reached $gate [value_of $log held_$gate]
     }
-    set hold_error [level_error [dict filter $levels key gxp gxn gyp gyn vcas] $reached]
+    set hold_error [level_error $holds $reached]
     if {$hold_error > 1e-3} {
         error "a held level is [format %.2f [expr {1e3 * $hold_error}]] mV from the transient's"
     }

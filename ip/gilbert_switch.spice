@@ -48,15 +48,20 @@ XSHVN psh shift_n vgc avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps
 XSHVP psh shift_p vgc avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSHGN psh shift_p avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
-* cascode lift plate: avss while shift is low, avdd while high; the plate and its
-* trim are 0.5 pF, which a minimum inverter moves in a few ns
-XDK1P pcas shift_n avdd avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
-XDK1N pcas shift_n avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* cascode lift plate: avss while shift is low, vref while high
+* The plate swings by vref and not by avdd, so the X drains are lifted the same step
+* above the X sources at every supply. At slow_cold the PMOS of the gate has only
+* vref of drive and adds little, so the NMOS sets the settling.
+* 4 um NMOS: plate within 1% of vref 20 ns after shift at slow_cold
+XKVN pcas shift_p vref avss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* 2 um PMOS: kept small, as it has little drive at vref and loads shift_n
+XKVP pcas shift_n vref avdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* 1 um NMOS to avss: full avdd of drive, settles within 10 ns
+XKGN pcas shift_n avss avss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
-* lift trim: 200 fF beside the core's 300 fF lift unit raises the lift from about
-* 0.12 to 0.185 of avdd, which keeps M4 and M6 above 4 UT at full scale down to
-* 1.08 V and up to 0.6 V of input common mode
-XCKT vcas pcas cap_cmim w=11.5u l=11.5u
+* lift trim: 1.47 pF beside the core's 300 fF lift unit, against the seven grounded
+* units and the cascode gates, lifts vcas by 0.44 of the plate's swing, 0.22 V
+XCKT vcas pcas cap_cmim w=31.3u l=31.3u
 
 * input plates: pin while selected, vref otherwise
 XIXPAN pxpa inpa_p xp avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u

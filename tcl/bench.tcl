@@ -166,8 +166,10 @@ meas tran vbal find v(bal) at=4.9u
 }
 
 proc ::dahcorr::held_cell {circuit holds top} {
-    # The cell in the window state with its floating gates and cascode bias held through
-    # noiseless 10 Gohm resistors, and the lines of top in place of @TOP@
+    # The cell in the window state with its floating gates and cascode bias held at the given
+    # levels, and the lines of top in place of @TOP@. A 1e12 H inductor holds each node at its
+    # level exactly, where a few pA of leakage through the noiseless 10 Gohm resistor alone
+    # would leave it tens of mV away, and above a few mHz the resistor is the hold.
     set text [string map [list @RST@ 0 @SHIFT@ hi @INPA@ hi @INPB@ hi @STEER@ hi @TOP@ $top] \
         $circuit]
     foreach gate {gxp gxn gyp gyn vcas} {
@@ -176,36 +178,7 @@ proc ::dahcorr::held_cell {circuit holds top} {
         }
         append text "vhold_$gate hold_$gate 0 [number [dict get $holds $gate] $gate]\n"
         append text "rhold_$gate hold_$gate $gate 10g noisy=0\n"
+        append text "lhold_$gate hold_$gate $gate 1e12\n"
     }
     return $text
-}
-
-proc ::dahcorr::hold_sources {dir circuit levels} {
-    # Holding sources that put the held nodes on the transient's levels. A few pA leak into
-    # each node and drop tens of mV across its 10 Gohm, so each source is moved by the error
-    # left at its node until none is above 0.1 mV.
-    set targets [dict filter $levels key gxp gxn gyp gyn vcas]
-    set holds $targets
-    set top "vtop top_s 0 [dict get $levels vbal]\nrtop top_s top 1meg noisy=0"
-    for {set pass 1} {$pass <= 5} {incr pass} {
-        set deck [held_cell $circuit $holds $top]
-        append deck ".control\nop\n"
-        dict for {gate target} $targets {
-            append deck "let held_$gate = v($gate)\nprint held_$gate\n"
-        }
-        append deck ".endc\n.end\n"
-        set log [run_deck $dir held_op$pass "* cell held in the window state\n$deck"]
-        set reached [dict create]
-        dict for {gate target} $targets {
-            dict set reached $gate [value_of $log held_$gate]
-        }
-        if {[level_error $targets $reached] <= 1e-4} {
-            return $holds
-        }
-        dict for {gate target} $targets {
-            dict set holds $gate [expr {[dict get $holds $gate] + $target - [dict get $reached $gate]}]
-        }
-    }
-    return -code error "the held levels are [format %.3f [expr {1e3 * [level_error $targets \
-        $reached]}]] mV from the transient's after 5 passes"
 }

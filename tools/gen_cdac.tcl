@@ -2,7 +2,7 @@
 # Types out ip/cdac.spice: ten binary groups of unit cap_cmim, a dummy unit,
 # bottom-plate switches scaled to each group, and the top-plate switches.
 
-set unit_um 3.95
+set unit_um 3.3
 set out [open [lindex $argv 0] w]
 
 proc mos {out name d g s b type w l} {
@@ -23,7 +23,7 @@ set bits {}
 for {set i 9} {$i >= 0} {incr i -1} { lappend bits d$i }
 puts $out ".subckt cdac top bal vref tie pull [join $bits] avdd avss"
 
-puts $out "\n* unit capacitor 3.95 um square, about 23 fF, which puts low-range full scale near 210 LSB"
+puts $out "\n* unit capacitor 3.3 um square, about 16 fF, which puts low-range full scale near 280 LSB"
 for {set i 0} {$i < 10} {incr i} {
     for {set k 0} {$k < (1 << $i)} {incr k} {
         puts $out "XC${i}_$k top bot$i cap_cmim w=${unit_um}u l=${unit_um}u"
