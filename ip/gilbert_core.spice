@@ -102,8 +102,8 @@ XCynS0 gyn psh cap_cmim w=14.15u l=14.15u
 XCynS1 gyn psh cap_cmim w=14.15u l=14.15u
 XCynS2 gyn psh cap_cmim w=14.15u l=14.15u
 
-* cascode gate: reset to vgc, then lifted when pcas rises, by about 0.12 avdd
-* through this unit alone and 0.185 avdd with the trim in the switch block
+* cascode gate: reset to vgc, then lifted when pcas rises from avss to vref, by
+* 0.22 V with the trim in the switch block
 XCK0 vcas pcas cap_cmim w=14.15u l=14.15u
 XCG0 vcas avss cap_cmim w=14.15u l=14.15u
 XCG1 vcas avss cap_cmim w=14.15u l=14.15u
