@@ -16,7 +16,7 @@ rtemp celsius 0 1meg
 
 .control
 save v(celsius) v(xdut.xcell.xcore.dxo) v(xdut.xcell.xcore.sy1) v(xdut.xcell.xcore.sy2)
-save v(avdd) v(dvdd) v(xdut.top) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(avdd) v(dvdd) v(xdut.top) v(xdut.xpre.hold) v(xdut.outp) v(xdut.outn) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 shell date +%s.%N | tee clock_start.txt
 tran 10n 287.5u
 shell date +%s.%N | tee clock_end.txt
@@ -73,6 +73,30 @@ foreach label lo_pos lo_pos lo_neg lo_neg hi_pos hi_pos hi_neg hi_neg
   end
   if m6_vds lt m6_min
     let m6_min = m6_vds
+  end
+
+  * Top plate, hold and preamp outputs at each trial
+  * Sampled 1 ns before the clock falls and fires the latch, then 1 ns before the next
+  * rising edge moves the DAC, when the latch's kickback has decayed. The differences are
+  * taken here, because echo prints six digits. A failed meas keeps its old value, so
+  * every value is cleared first and a failure leaves a short line.
+  foreach trial 49 50 51 52 53 54 55 56 57 58
+    let t_strobe = start + 0.5e-6 * $trial + 0.249e-6
+    let t_settled = t_strobe + 0.25e-6
+    unlet top_strobe outp_strobe outn_strobe top_settled hold_settled outp_settled outn_settled
+    unlet preamp_in preamp_out top_error preamp_error
+    meas tran top_strobe find v(xdut.top) at=$&t_strobe
+    meas tran outp_strobe find v(xdut.outp) at=$&t_strobe
+    meas tran outn_strobe find v(xdut.outn) at=$&t_strobe
+    meas tran top_settled find v(xdut.top) at=$&t_settled
+    meas tran hold_settled find v(xdut.xpre.hold) at=$&t_settled
+    meas tran outp_settled find v(xdut.outp) at=$&t_settled
+    meas tran outn_settled find v(xdut.outn) at=$&t_settled
+    let preamp_in = top_settled - hold_settled
+    let preamp_out = outp_settled - outn_settled
+    let top_error = top_strobe - top_settled
+    let preamp_error = outp_strobe - outn_strobe - preamp_out
+    echo "$&frame $trial $&top_settled $&preamp_in $&preamp_out $&top_error $&preamp_error" >> settle.txt
   end
   let frame = frame + 1
 end

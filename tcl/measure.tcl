@@ -503,6 +503,152 @@ proc ::dahcorr::single_code {path} {
     return [dict get [lindex $frames 0] code]
 }
 
+# SAR settling at the strobes
+
+proc ::dahcorr::read_trials {path} {
+    # A line per trial: frame, clock k, the settled top plate, preamp input (top less hold)
+    # and output (outp less outn), and the top plate and preamp output at the strobe less
+    # their settled values. Each frame has the ten trials at k = 49 to 58, in order.
+    set name [file tail $path]
+    set frames {}
+    set trials {}
+    foreach {number fields} [read_lines $path] {
+        set where "$name line $number"
+        if {[llength $fields] != 7} {
+            return -code error "$where: [llength $fields] fields, 7 expected"
+        }
+        lassign $fields frame clock
+        if {![string is digit -strict $frame] || ![string is digit -strict $clock]} {
+            return -code error "$where: frame \"$frame\" and clock \"$clock\" are not counts"
+        }
+        scan $frame %d frame
+        scan $clock %d clock
+        if {[catch {numbers [lrange $fields 2 end] voltage} volts]} {
+            return -code error "$where: $volts"
+        }
+        if {![llength $trials]} {
+            if {[dict exists $frames $frame]} {
+                return -code error "$where: frame $frame again"
+            }
+            set current $frame
+        } elseif {$frame != $current} {
+            return -code error "$where: frame $frame before frame $current has ten trials"
+        }
+        set expected [expr {49 + [llength $trials]}]
+        if {$clock != $expected} {
+            return -code error "$where: trial at clock $clock, $expected expected"
+        }
+        lappend trials $volts
+        if {[llength $trials] == 10} {
+            dict set frames $frame $trials
+            set trials {}
+        }
+    }
+    if {[llength $trials]} {
+        return -code error "$name ends after [llength $trials] trials of frame $current"
+    }
+    return $frames
+}
+
+proc ::dahcorr::settling {frames {linear 0.01}} {
+    # frames: frame number and its ten trials, as read_trials returns them. linear is the
+    # greatest settled preamp input, in volts, that counts as small signal.
+    if {![dict size $frames]} {
+        return -code error "no frame of trials"
+    }
+
+    # LSB from the settled DAC steps
+    # The DAC moves by 2^(58 - k) LSB, up or down, at clock k = 50 to 58. The steps are
+    # fitted to those weights through zero, so the MSB trial carries three quarters.
+    set step_sum 0.0
+    set weight_sum 0.0
+    dict for {frame trials} $frames {
+        for {set i 1} {$i < 10} {incr i} {
+            set weight [expr {2 ** (9 - $i)}]
+            set step [expr {abs([lindex $trials $i 0] - [lindex $trials $i-1 0])}]
+            set step_sum [expr {$step_sum + $step * $weight}]
+            set weight_sum [expr {$weight_sum + $weight * $weight}]
+        }
+    }
+    set lsb [expr {$step_sum / $weight_sum}]
+    if {!($lsb > 0)} {
+        return -code error "the settled top plate does not step"
+    }
+
+    # Steps against their weights
+    # A step off its weight by more than 5% and half an LSB means a garbled sample or a
+    # DAC that is not binary, and the LSB would mean nothing.
+    dict for {frame trials} $frames {
+        for {set i 1} {$i < 10} {incr i} {
+            set weight [expr {2 ** (9 - $i)}]
+            set step [expr {abs([lindex $trials $i 0] - [lindex $trials $i-1 0]) / $lsb}]
+            if {abs($step - $weight) > 0.05 * $weight + 0.5} {
+                return -code error [format \
+                    "frame %d clock %d: the top plate steps %.2f LSB, %d expected" \
+                    $frame [expr {49 + $i}] $step $weight]
+            }
+        }
+    }
+
+    # Preamp gain
+    # A line is fitted to the settled outputs of the small-signal trials, and its intercept
+    # takes up the preamp's offset. At slow_cold the gain holds within 1% up to 20 mV, so
+    # the default of 10 mV keeps well inside the linear range.
+    set inputs {}
+    set outputs {}
+    dict for {frame trials} $frames {
+        foreach trial $trials {
+            lassign $trial top input output
+            if {abs($input) <= $linear} {
+                lappend inputs $input
+                lappend outputs $output
+            }
+        }
+    }
+    if {[llength $inputs] < 3} {
+        return -code error "[llength $inputs] trials settle within $linear V at the preamp input,\
+            at least 3 needed for its gain"
+    }
+    if {[catch {best_fit $inputs $outputs} fit]} {
+        return -code error "preamp gain: $fit"
+    }
+    set gain [lindex $fit 0]
+    if {!($gain > 0)} {
+        return -code error "preamp gain $gain is not positive"
+    }
+
+    # Worst strobes
+    # The preamp's error is referred to its input only on the small-signal trials. With a
+    # large input it is limited, its output still drifts after power-up at k = 48, and no
+    # gain refers that to its input; nor can so small a drift turn such a decision.
+    set top_worst -1
+    set preamp_worst -1
+    set preamp_all 0.0
+    dict for {frame trials} $frames {
+        set clock 49
+        foreach trial $trials {
+            lassign $trial top input output top_error output_error
+            set top_error [expr {abs($top_error) / $lsb}]
+            set preamp_error [expr {abs($output_error) / $gain / $lsb}]
+            if {$top_error > $top_worst} {
+                set top_worst $top_error
+                set top_at [list $frame $clock]
+            }
+            if {abs($input) <= $linear && $preamp_error > $preamp_worst} {
+                set preamp_worst $preamp_error
+                set preamp_at [list $frame $clock]
+            }
+            set preamp_all [expr {max($preamp_all, $preamp_error)}]
+            incr clock
+        }
+    }
+
+    return [dict create lsb $lsb gain $gain strobes [llength $inputs] \
+        top_lsb $top_worst top_frame [lindex $top_at 0] top_clock [lindex $top_at 1] \
+        preamp_lsb $preamp_worst preamp_frame [lindex $preamp_at 0] \
+        preamp_clock [lindex $preamp_at 1] preamp_all_lsb $preamp_all]
+}
+
 # Post-script wrapper
 
 proc ::dahcorr::post {name body} {

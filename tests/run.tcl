@@ -193,6 +193,35 @@ set helpers {
         return [join [lreplace $fields $index $index $value] " "]
     }
 
+    proc trial_lines {frame first {errors {}} {gain 5.0}} {
+        # Ten trials of a binary SAR from a settled residue of first LSB at k = 49, with
+        # 0.5 mV LSB, the hold at 0.5 V, an output offset of 2 mV and the preamp limited
+        # beyond 10.5 mV. errors: clock, top-plate and input-referred preamp errors at the
+        # strobe, in LSB
+        set lsb 0.5e-3
+        set residue $first
+        set lines {}
+        for {set clock 49} {$clock <= 58} {incr clock} {
+            if {$clock > 49} {
+                set weight [expr {2 ** (58 - $clock)}]
+                set residue [expr {$residue > 0 ? $residue - $weight : $residue + $weight}]
+            }
+            set input [expr {$residue * $lsb}]
+            set output [expr {2e-3 + $gain * max(-10.5e-3, min(10.5e-3, $input))}]
+            set top_error 0.0
+            set preamp_error 0.0
+            foreach {at top_lsb preamp_lsb} $errors {
+                if {$at == $clock} {
+                    set top_error [expr {$top_lsb * $lsb}]
+                    set preamp_error [expr {$preamp_lsb * $gain * $lsb}]
+                }
+            }
+            lappend lines [format "%d %d %.12g %.12g %.12g %.12g %.12g" $frame $clock \
+                [expr {0.5 + $input}] $input $output $top_error $preamp_error]
+        }
+        return [join $lines \n]\n
+    }
+
     source [file join $root tcl measure.tcl]
 }
 

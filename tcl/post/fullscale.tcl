@@ -1,4 +1,4 @@
-# Full-scale codes signed by the product, and their repeatability
+# Full-scale codes signed by the product, their repeatability and the settling at the strobes
 
 source [file join [file dirname [file normalize [info script]]] .. measure.tcl]
 
@@ -35,6 +35,9 @@ dahcorr::post fullscale {
         error "codes.txt has no label twice, so repeatability cannot be measured"
     }
 
+    # Settling at the strobes
+    set settle [settling [read_trials [data_file settle.txt]]]
+
     # Wall time of the transient over its nine frames, settling frame included
     set start [number [lindex [read_lines [data_file clock_start.txt]] 1 0] "start time"]
     set end [number [lindex [read_lines [data_file clock_end.txt]] 1 0] "end time"]
@@ -47,5 +50,15 @@ dahcorr::post fullscale {
         fs_min_lsb [tcl::mathfunc::min {*}$signed] \
         fs_max_lsb [tcl::mathfunc::max {*}$signed] \
         repeat_lsb $repeat \
-        frames [llength $frames]]
+        frames [llength $frames] \
+        settle_top_lsb [dict get $settle top_lsb] \
+        settle_top_frame [dict get $settle top_frame] \
+        settle_top_trial [dict get $settle top_clock] \
+        settle_preamp_lsb [dict get $settle preamp_lsb] \
+        settle_preamp_frame [dict get $settle preamp_frame] \
+        settle_preamp_trial [dict get $settle preamp_clock] \
+        settle_preamp_strobes [dict get $settle strobes] \
+        settle_preamp_all_lsb [dict get $settle preamp_all_lsb] \
+        lsb_mv [expr {1000 * [dict get $settle lsb]}] \
+        preamp_gain [dict get $settle gain]]
 }
