@@ -132,8 +132,8 @@ Cases L1 to L5 came from that reading.
        top plate became about 7 LSB of offset.
      - serious
      - NMOS cascodes M9 and M10 on the X drains, with their gate on a
-       switched-capacitor bias (reset to vgc, lifted by about 0.185 avdd when
-       shift rises), a wider PMOS mirror and a larger CDAC unit to make room
+       switched-capacitor bias (reset to vgc, lifted when shift rises, by
+       0.185 avdd at first and by 0.22 V from vref since T3), a wider PMOS mirror and a larger CDAC unit to make room
        for them. Longer X devices were tried first and cut the conductance by
        only 30% (``doc/failures.md``).
      - Own rows ``leak`` (time constant at least 100 us), ``zero_code``
@@ -192,3 +192,110 @@ Cases L1 to L5 came from that reading.
        ``ro_down_meg`` and ``ctop_pf``; the planted fault
        ``tests/faults/c1b_plate_on_xp.patch`` moves the model's C1/CT and
        must fail ``model_full_scale``.
+
+Review of the finished channel and of the noise plan
+----------------------------------------------------
+
+The finished channel was run whole on a clean clone and at cases it had not
+been tuned on, and read as a netlist, which gave cases T1 to T5. The plan's
+noise budget and the levers for it were then read by hand, which gave P1 and
+P2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - T1
+     - The noise row counts the cell over the window and the X gates' reset
+       only, as the specification defines it. A conversion also carries the
+       preamp, the hold, the latch and the top plate's release, and the
+       comparator alone was 0.2 mV on the top plate at fast_hot, so the noise
+       of a conversion at X was well above 400 uV.
+     - serious
+     - ``noise_uv`` stays as defined. The noise bench adds an own row on the
+       whole conversion except quantization and prints every term referred
+       to X: the cell over the window, the X gates' reset, the preamp (its
+       .noise with the latch as load, with the hold released), the hold's
+       kT/C, the latch's integration phase (labelled an estimate) and the
+       top plate's kT/C at its release. Top-plate terms are referred to X by
+       gm tau (1 - exp(-T/tau)) / C, with gm the cell's short-circuit
+       transconductance, tau from its output conductance and C the top
+       plate's capacitance with the CDAC, all measured in the bench. The
+       first whole-conversion figure was 1043 uV at fast_hot.
+     - Own row ``conversion_noise`` (at most 400 uV) at every corner; the
+       known-answer tests of ``ktc_voltage``, ``integrator_gain``,
+       ``latch_noise`` and ``level_error``.
+   * - T2
+     - The held operating point of the noise bench sat 33 to 46 mV above the
+       transient's levels at fast_hot, from a few pA into each 10 GOhm hold,
+       so the gain was 0.53 against about 0.66 and the window term read high.
+     - moderate
+     - Each held node also has a 1e12 H inductor, which holds its DC level
+       exactly, while the 10 GOhm resistor remains the hold above a few mHz.
+       Correcting the holding sources by the error alone diverged at
+       fast_hot (``doc/failures.md``). The bench compares every held level
+       with the transient's and fails above 1 mV. The window term at
+       fast_hot went from 288 to 252 uV.
+     - Own row ``noise_hold_levels`` (at most 1 mV) at every corner.
+   * - T3
+     - The cascode lift was 0.185 avdd, so at ff, 1.08 V, 70 C with the input
+       common mode at 0.6 V, M6 kept about 3.75 UT.
+     - moderate
+     - The lift plate swings from avss to vref through a transmission gate,
+       and a 1.47 pF trim beside the core's lift unit makes the lift 0.44 of
+       that swing, 0.22 V at every supply. The full-scale deck at 0.6 V of
+       common mode runs at fast_hot_low with the other crossings.
+     - ``headroom`` at every corner; fs_cm60 at fast_hot_low in
+       ``bench/crossings.toml`` and ``doc/crossings.md``.
+   * - T4
+     - power.spice left vgc out of its total and credited the vref source's
+       sinking against it.
+     - minor
+     - Each host source counts with the average power that it delivers, and
+       a source that sinks on average counts as zero. avdd, vref, vgc and the
+       bias at avdd are all in the total.
+     - ``power`` row at tt.
+   * - T5
+     - The pending row on the kit deck's wide-metal spacing gave two 1 um
+       Metal2 lines 0.2 um apart as a miss, but the deck reports M2.b there.
+       The three findings were also not marked as misses of the DRC that the
+       sign-off runs.
+     - minor
+     - The example is two lines 0.22 um apart, which pass the deck, and the
+       three reasons start with 'tool:'.
+     - ``signoff/pending``.
+   * - P1
+     - The StrongARM latch had a strongly driven clocked tail and a 2 by
+       0.5 um pair at 0.37 V of I/gm with about 3 fF on each drain, so its
+       integration-phase noise was about 2 mV at its input at 70 C, 930 uV at
+       X. No lever on the preamp, hold or gain could reach the budget while
+       it stayed.
+     - serious
+     - A 0.5 by 6 um limiter in series with the clocked switch holds the pair
+       at 2.7 to 6.6 uA a side, the pair is 3 by 0.3 um at 39 to 59 mV of
+       I/gm, and 24 fF sits on each drain. The input noise is 0.16 to
+       0.27 mV. The kickback no longer pushes the preamp's pair into triode
+       at fast_hot, and the larger pair that the plan asked for was not
+       possible for the same reason.
+     - ``conversion_noise``, which prints the latch term, its integration
+       time, drain capacitance and I/gm; the model bench's comparator offset
+       and noise (``model.cmp_offset``, ``model.cmp_noise``), which now
+       include the latch.
+   * - P2
+     - Cutting the preamp's bandwidth for noise can break the SAR's settling,
+       since the MSB group settles through its vref switch, and no row would
+       see a decision on an unsettled residue.
+     - serious
+     - The preamp's output capacitors were raised only to 87 fF, a time
+       constant of 29 ns at slow_cold. The full-scale bench measures the top
+       plate and the preamp's output at each of its 80 strobes against their
+       levels just before the next DAC move, the preamp's referred to its
+       input by a gain fitted in the same frames, both in LSB measured from
+       the frames' own DAC steps.
+     - Own rows ``settle_top`` and ``settle_preamp`` (each at most 0.5 LSB)
+       at every corner.

@@ -9,7 +9,7 @@
 `timescale 1ns / 1ps
 
 module dahcorr_model #(
-    // Defaults are the block benches' figures at tt in the whole run of commit c97958c
+    // Defaults are the block benches' figures at tt in the whole run of commit ab805cc
     // tail and cell
     parameter real TAIL_GAIN    = 1.0006,    // tail current over ibias
     parameter real KAPPA_X      = 0.791,     // slope factor of the X pairs
@@ -18,15 +18,15 @@ module dahcorr_model #(
     parameter real C1_CT_X_HIGH = 0.0503,    // C1/CT on the X gates, high range
     parameter real C1_CT_Y_LOW  = 0.2769,
     parameter real C1_CT_Y_HIGH = 0.0692,
-    parameter real I_OFFSET     = -24e-12,   // cell output current at zero inputs, A
+    parameter real I_OFFSET     = -23.6e-12, // cell output current at zero inputs, A
     // integrator
-    parameter real C_WINDOW     = 25.08e-12, // top plate and the cell's output node in the window, F
+    parameter real C_WINDOW     = 17.74e-12, // top plate and the cell's output node in the window, F
     parameter real R_OUT_UP     = 49.2e6,    // cell output resistance, top plate above bal, ohm
     parameter real R_OUT_DOWN   = 50.6e6,    // and below bal
     // DAC and comparator
-    parameter real LSB_PER_VREF = 9.607e-4,  // top-plate step of one DAC unit over vref
-    parameter real CMP_OFFSET   = 0.98e-3,   // top plate less hold at the trials with no signal, V
-    parameter real CMP_NOISE    = 144e-6,    // comparator noise at its input, V rms
+    parameter real LSB_PER_VREF = 9.541e-4,  // top-plate step of one DAC unit over vref
+    parameter real CMP_OFFSET   = 0.556e-3,  // top plate less hold at the trials with no signal, V
+    parameter real CMP_NOISE    = 121e-6,    // comparator noise at its input, V rms
     parameter int  SEED         = 1,
     parameter real TEMP_C       = 27.0,
     parameter real STEP_NS      = 10.0       // integration step

@@ -1,6 +1,6 @@
 # dahcorr
 
-dahcorr is a four-quadrant correlating converter for the sensor port of a low-power microcontroller, on IHP SG13G2. A subthreshold floating-gate Gilbert cell multiplies a sensor signal X by an excitation reference Y. The product current is integrated for 20 us directly on the top plate of a 10-bit capacitive DAC, and a SAR converts the stored charge into a signed code. A conversion takes one frame of 64 clocks at 2 MHz, so a code arrives every 32 us, and the analog blocks drew 2.21 uW at typical in the run of the table below.
+dahcorr is a four-quadrant correlating converter for the sensor port of a low-power microcontroller, on IHP SG13G2. A subthreshold floating-gate Gilbert cell multiplies a sensor signal X by an excitation reference Y. The product current is integrated for 20 us directly on the top plate of a 10-bit capacitive DAC, and a SAR converts the stored charge into a signed code. A conversion takes one frame of 64 clocks at 2 MHz, so a code arrives every 32 us, and the analog blocks drew 2.18 uW at typical in the run of the table below.
 
 ```
  xp,xn ─[C1a|C1b range sw]─┐                         ┌──────────── cdac ───────────┐
@@ -13,43 +13,47 @@ dahcorr is a four-quadrant correlating converter for the sensor port of a low-po
  clk,en,range ─► ctrl (SystemVerilog SAR and frame timing) ─► switches, d[9:0], code[9:0], valid
 ```
 
-Each input reaches its floating gate only through a capacitor divider, so C1/CT scales the tanh argument down and widens the linear range. Switching part of C1 gives both inputs two ranges, ±150 mV and ±600 mV differential peak. The X pairs' drains are cascoded, so the cell's output resistance holds the integrator's leak to a time constant of about 1 ms, fifty windows. The cascode gate vcas is a switched-capacitor bias that draws no current: it is reset to vgc with the floating gates and lifted by about 0.185 avdd when the Y shift is applied, which sets the X drains a fixed step above the X sources at every corner. The cell's output is steered to the top plate for exactly 40 clocks and to the balance node bal otherwise. The comparator is a StrongARM latch behind a preamplifier that is powered only during the ten trials and compares the top plate with a 2 pF hold sampled from bal when the top plate is released.
+Each input reaches its floating gate only through a capacitor divider, so C1/CT scales the tanh argument down and widens the linear range. Switching part of C1 gives both inputs two ranges, ±150 mV and ±600 mV differential peak. The X pairs' drains are cascoded, so the cell's output resistance holds the integrator's leak to a time constant of about 1 ms, fifty windows. The cascode gate vcas is a switched-capacitor bias that draws no current: it is reset to vgc with the floating gates and lifted by 0.22 V when the Y shift is applied, as its plate swings from avss to vref, which sets the X drains a fixed step above the X sources at every supply. The cell's output is steered to the top plate for exactly 40 clocks and to the balance node bal otherwise. The comparator is a StrongARM latch behind a preamplifier that is powered only during the ten trials and compares the top plate with a 4 pF hold sampled from bal when the top plate is released. The latch's tail is a clocked switch under a long current-limiting device, so its pair integrates at low overdrive on 24 fF drain capacitors for a few ns, which keeps its noise small.
 
 ## Results
 
-The figures below are from the whole runs `signoff run -j 8 signoff/dahcorr.toml` and `signoff run signoff/gilbert_core.toml` of commit c97958c on 2026-12-25. Both ended SIGNOFF PASS. The stretch noise row, missed at fast_hot, gates nothing, and the three planted faults of the channel (gate reset, model and logic) were each caught. In every channel bench the Gilbert core (`gilbert_core`) is simulated from its extracted layout, capacitance only, and every other block from its schematic, in ngspice with the kit's models. signoff's own table calls these figures schematic because the other blocks are. The offset row uses the kit's mismatch models with fixed seeds. The model rows compare the real-number model, with parameters from block benches at each corner, with three frames of the same transistors, and the logic rows come from Icarus on the RTL and from the routed netlist of the OpenROAD flow. The datasheet (doc/datasheet.md) has the same figures with the model's parameters and the main curves.
+The figures below are from the whole run `signoff run -j 4 signoff/dahcorr.toml` of commit ab805cc on 2026-12-25, which ended SIGNOFF PASS, and from `signoff run signoff/gilbert_core.toml` on the same design, which ended SIGNOFF PASS as well. The stretch noise row, missed at fast_hot, gates nothing, and the three planted faults of the channel (gate reset, model and logic) were each caught. In every channel bench the Gilbert core (`gilbert_core`) is simulated from its extracted layout, capacitance only, and every other block from its schematic, in ngspice with the kit's models. signoff's own table calls these figures schematic because the other blocks are. The offset row uses the kit's mismatch models with fixed seeds. The model rows compare the real-number model, with parameters from block benches at each corner, with three frames of the same transistors, and the logic rows come from Icarus on the RTL and from the routed netlist of the OpenROAD flow. The datasheet (doc/datasheet.md) has the same figures with every noise term, the model's parameters and the main curves.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Full-scale product, least signed code of 8 (LSB) | at least 120 | 195 | 205 | 172 | met |
-| Full-scale product, greatest signed code of 8 (LSB) | at most 420 | 198 | 211 | 176 | met |
-| Nonlinearity, low range (% of full scale) | at most 3 | 1.87 | 2.23 | 1.55 | met |
-| Noise at X, estimate from .noise and kT/C (uV rms) | at most 400 | 253 | 218 | 358 | met |
-| Noise at X, stretch (uV rms) | at most 300 | 253 | 218 | 358 | missed at fast_hot (stretch) |
-| Offset, 30 mismatch samples, mean and 3 sigma (LSB) | ±60 | -23.2 to 27.6 | | | met |
-| Analog power at 31.25 kS/s (uW) | at most 2.5 | 2.207 | | | met |
-| Model full-scale code against the transistors (%) | at most 5 | 1.53 | 1.90 | 0.57 | met |
-| High-range nonlinearity from the model, stretch (%) | at most 3 | 1.92 | 2.30 | 1.52 | met |
-| In-phase 50 kHz sines over the DC full scale | 0.42 to 0.58 | 0.525 | 0.531 | 0.523 | met |
-| Quadrature 50 kHz sines over the DC full scale | at most 0.05 | 0.005 | | | met |
+| Full-scale product, least signed code of 8 (LSB) | at least 120 | 278 | 291 | 245 | met |
+| Full-scale product, greatest signed code of 8 (LSB) | at most 420 | 280 | 298 | 247 | met |
+| Nonlinearity, low range (% of full scale) | at most 3 | 1.92 | 2.24 | 1.85 | met |
+| Noise at X, cell over the window and X gate reset, estimate (uV rms) | at most 400 | 247 | 216 | 326 | met |
+| Noise at X, stretch (uV rms) | at most 300 | 247 | 216 | 326 | missed at fast_hot (stretch) |
+| Offset, 30 mismatch samples, mean and 3 sigma (LSB) | ±60 | -31.4 to 30.9 | | | met |
+| Analog power at 31.25 kS/s (uW) | at most 2.5 | 2.179 | | | met |
+| Model full-scale code against the transistors (%) | at most 5 | 1.08 | 2.01 | 0.41 | met |
+| High-range nonlinearity from the model, stretch (%) | at most 3 | 1.92 | 2.31 | 1.53 | met |
+| In-phase 50 kHz sines over the DC full scale | 0.42 to 0.58 | 0.525 | 0.534 | 0.524 | met |
+| Quadrature 50 kHz sines over the DC full scale | at most 0.05 | 0.004 | | | met |
 | Logic bench around the model, failed checks | 0 | 0 | | | met |
 | Reset test, unknown outputs after one clock with en low | 0 | 0 | | | met |
 | Control logic after detailed routing, violations | 0 | 0 | | | met |
 | Worst setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 49.27 | | | met |
 | Worst hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.094 | | | met |
 | Control logic power, typical Liberty (uW, stretch) | reported | 6.62 | | | reported |
-| Repeat of same-sign full-scale frames (LSB, own row) | at most 4 | 1 | 1 | 1 | met |
-| Headroom of M4, M6 and M8 at the end of a full-scale window (UT, own row) | at least 4 | 5.69 | 5.05 | 5.54 | met |
-| Floating gate from vgc after reset (mV, own row) | at most 1 | 0.00 | 0.29 | 0.00 | met |
-| Integrator leak, time constant (us, own row) | at least 100 | 1229 | 1343 | 977 | met |
-| Code with the inputs at zero, no mismatch (LSB, own row) | ±5 | 1 | 3 | 2 | met |
-| Over-range code beyond the in-range full scale (LSB, own row) | at least 0 | 134 | 129 | 129 | met |
+| Noise of a whole conversion at X except quantization, estimate (uV rms, own row) | at most 400 | 278 | 235 | 389 | met |
+| Held levels of the noise bench from the transient's (mV, own row) | at most 1 | 0.00 | 0.00 | 0.00 | met |
+| Top plate at each strobe from its settled level (LSB, own row) | at most 0.5 | 0.007 | 0.066 | 0.023 | met |
+| Preamplifier at each small-signal strobe from its settled value, at its input (LSB, own row) | at most 0.5 | 0.007 | 0.120 | 0.027 | met |
+| Repeat of same-sign full-scale frames (LSB, own row) | at most 4 | 2 | 1 | 1 | met |
+| Headroom of M4, M6 and M8 at the end of a full-scale window (UT, own row) | at least 4 | 5.68 | 5.59 | 4.32 | met |
+| Floating gate from vgc after reset (mV, own row) | at most 1 | 0.00 | 0.30 | 0.00 | met |
+| Integrator leak, time constant (us, own row) | at least 100 | 869 | 937 | 695 | met |
+| Code with the inputs at zero, no mismatch (LSB, own row) | ±5 | 1 | 3 | 0 | met |
+| Over-range code beyond the in-range full scale (LSB, own row) | at least 0 | 193 | 183 | 188 | met |
 | Full scale after an over-range frame against after an in-range one (LSB, own row) | at most 4 | 0 | 0 | 0 | met |
-| Least full-scale code of the model, low range (LSB, own row) | 120 to 420 | 193 | 203 | 173 | met |
+| Least full-scale code of the model, low range (LSB, own row) | 120 to 420 | 276 | 291 | 247 | met |
 
-The offset samples have a mean of 2.2 LSB and a sigma of 8.5 LSB. The full-scale bench also prints the top-plate swing at the end of the window (95, 100 and 84 mV at tt, slow_cold and fast_hot), the least VDS of M4 and M6 there (147, 119 and 176 mV), M8's least VSD (235, 295 and 164 mV) and the wall time of a frame (about 45 s on one thread, with eight runs sharing the machine). The noise bench measures C1/CT of the X gates as 0.201, 0.202 and 0.200 and their capacitance as 6.04, 6.60 and 5.47 pF, with xp and xn driven in antiphase. The spec checks of the channel run took 1033 s of wall time on 8 cores and its fault checks 348 s. `.ci/run` on a clean clone of commit 542a751, with an empty HOME, took 25 minutes on 8 cores (1182 s of spec checks and 303 s of fault checks), gave the same figures and ended SIGNOFF PASS for both configurations.
+The offset samples have a mean of -0.2 LSB and a sigma of 10.4 LSB. The full-scale bench also prints the top-plate swing at the end of the window (133, 141 and 118 mV at tt, slow_cold and fast_hot), the least VDS of M4 and M6 there (147, 132 and 158 mV), M8's least VSD (194, 252 and 128 mV) and the wall time of a frame (about 63 s on one thread, with eight runs sharing the machine). The noise bench measures C1/CT of the X gates as 0.201, 0.202 and 0.200 and their capacitance as 6.04, 6.60 and 5.47 pF, with xp and xn driven in antiphase, and the gain from X to the top plate over the window as 0.95, 1.02 and 0.83 V/V. The power is what each host source delivers, averaged over two frames: avdd 1.563 uW, vgc 0.016 uW and the 500 nA bias at avdd 0.600 uW, while vref sinks on average and counts as zero. The spec checks of the channel run took 2426 s of wall time on 4 cores, with the crossing runs sharing the machine, and its fault checks 622 s.
 
-The drawn core is 81,109 um2 (doc/gilbert_core.png, drawn by doc/plot_layout.py from the GDS of commit b64ec82, whose layout script is unchanged since). The kit's KLayout DRC finds no error in it and netgen matches it to `ip/gilbert_core.spice`. Its own rows, on the extracted layout:
+The drawn core is 81,109 um2 (doc/gilbert_core.png, drawn by doc/plot_layout.py from the GDS of commit b64ec82, whose layout script is unchanged since). Its rows below are from `signoff run signoff/gilbert_core.toml` on the work of commit ab805cc. The kit's KLayout DRC finds no error in it and netgen matches it to `ip/gilbert_core.spice`. Its own rows, on the extracted layout:
 
 | Row of `signoff/gilbert_core.toml` | Limit | Figure |
 |---|---|---|
@@ -114,7 +118,7 @@ The model runs on its own in Icarus. model/model_tb.sv reads frames from a file,
     iverilog -g2012 -o build/model.vvp model/model_tb.sv model/dahcorr_model.sv rtl/dahcorr_ctrl.sv
     vvp -n build/model.vvp +stimulus=frames.txt +out=codes.txt
 
-Its parameters default to the block benches' figures at tt in the whole run of commit c97958c. The model bench passes the measured ones of each corner with `-Pmodel_tb.NAME=VALUE`, and the datasheet lists them. `make plots LABEL=...` remakes the datasheet's plots from a whole run in `build/signoff/dahcorr`.
+Its parameters default to the block benches' figures at tt in the whole run of commit ab805cc. The model bench passes the measured ones of each corner with `-Pmodel_tb.NAME=VALUE`, and the datasheet lists them. `make plots LABEL=...` remakes the datasheet's plots from a whole run in `build/signoff/dahcorr`.
 
 ## Layout of the project
 
@@ -134,4 +138,4 @@ Its parameters default to the block benches' figures at tt in the whole run of c
 
 ## Not met
 
-Every row of the specification is built. The stretch noise row is missed at fast_hot (358 uV in the whole run of commit c97958c), the wiring on each X floating gate is 115 to 116 fF on the same run's extraction against the 50 fF planned, and the analog power at the split-supply crossing is 2.969 uW (crossing run of commit b64ec82), above 2.5 uW, which the specification holds at typical only. These stand on the pending list in `signoff/pending` with three findings about the kit's rule decks, and the crossing runs outside CI are in doc/crossings.md.
+Every row of the specification is built and met. The stretch noise row is missed at fast_hot (326 uV in the whole run of commit ab805cc), the wiring on each X floating gate is 115 to 116 fF on the extraction of the same design against the 50 fF planned, and the analog power at the split-supply crossing is 2.980 uW (crossing run of commit a1de244), above 2.5 uW, which the specification holds at typical only. The full-scale crossing run at slow_bcs stopped in ngspice with "timestep too small" and gave no figure. These stand on the pending list in `signoff/pending` with three findings about the kit's rule decks, and the crossing runs outside CI are in doc/crossings.md.

@@ -63,3 +63,23 @@ The first model bench measured the window capacitance with the preamplifier on t
 ## First model fault caught at one corner only
 
 The first slip planted for the model's own full-scale row drew the lower device of the tail's output branch 16 um long in place of 8 um. The upper device of the self-cascode took up part of the change, so the tail current fell only to 0.59 to 0.68 of ibias, and the row (at least 120 LSB) failed at fast_hot alone with 103 LSB (a fault check run on the work that became commit c97958c). The planted fault is now the C1b plate of the xn gate switched to xp, which cuts C1/CT of the X gates to a quarter and gives 51 LSB at tt (model, against 54 LSB on the transistors).
+
+## Noise bench held the gates 33 to 46 mV high
+
+The noise bench held the floating gates and vcas at their window levels through noiseless 10 GOhm resistors, and a few pA of leakage into each node left the operating point 33 to 46 mV above the transient's levels at fast_hot (gxp 0.586 V for 0.551 V). The cell's gain there was 0.53 against about 0.66 at the right point, so the window term read about 1.15 times high (288 against 252 uV at X). Moving each holding source by the error left at its node worked at the three corners of the sign-off with the first cascode lift, but with the lift from vref the correction steps at fast_hot sent the operating point into ngspice's transient ramp, which found another state (vcas at 0.43 V for 0.77 V). Each node now also has a 1e12 H inductor beside its 10 GOhm resistor, which holds its level exactly and is an open circuit above a few mHz. The window term is then within 0.6 uV of the one with the corrected sources, and the bench compares every held level with the transient's and stops above 1 mV (own row `noise_hold_levels`).
+
+## Latch noise far above the conversion's budget
+
+The first latch had a 2 um by 0.13 um clocked tail and a 2 um by 0.5 um pair at 0.37 V of I/gm with 3.3 fF on each drain, so its integration lasted 6.6 ps and its input noise was 2.2 mV rms at fast_hot. Through the preamp's gain of 3.9 and the top plate's 0.59 V/V that is 928 uV at X, and the whole conversion came to 1043 uV against 400 uV (noise bench on commit 437aa55). The latch now has a 0.5 um by 6 um limiter in series with its clocked switch, which holds 2.7 to 6.6 uA a side, a 3 um by 0.3 um pair (I/gm 39 to 59 mV) and 24 fF on each drain, so the integration lasts 2 to 7 ns and the input noise is 0.16 to 0.27 mV. A larger pair was not possible, because after a decision the pair's gate charge is drawn from the preamp's outputs and pushed the preamp's pair into triode at fast_hot. An rhigh limiter was tried first and spread the current six times over the corners, which put I/gm at 81 mV at fast_hot.
+
+## Noise counted twice in the first comparator decks
+
+The first latch deck drove the latch from the live preamp, so the preamp's whole output noise, flicker included, entered the latch's drain currents and was counted again in the latch term (0.79 mV at the latch input at fast_hot against 0.27 mV). The latch's inputs now come from noiseless sources at the preamp's output level. The preamp's .noise also ran with the hold tied to bal, so the tie switch added the hold's kT/C to the preamp term, which the bench counts on its own. The noise bench now runs the preamp with the hold released and kept at bal by a noiseless 1 GOhm. The model bench keeps the hold tied, because its comparator noise is meant to include the hold's kT/C.
+
+## Conversion noise over 400 uV with the new latch
+
+With the new latch the whole conversion still came to 486 uV at fast_hot (noise bench on the work of commit 9f7e1eb before its preamp change), with the preamp's 329 uV at X the largest term. Two attempts were recorded, each on the noise bench at fast_hot. First, the preamp's output capacitors went from 50 to 87 fF, which puts its time constant at 29 ns at slow_cold, and the hold from 2 to 4 pF, which gave 441 uV (commit 9f7e1eb). Second, the CDAC unit went from 3.95 to 3.3 um, which cuts the top plate from 22.7 to 16.1 pF at fast_hot and raises the gain from X to the top plate from 0.59 to 0.83 V/V, so every comparator term falls by that factor. With the cascode lift from vref it gave 389 uV (commit 641d20e). The full-scale codes rose to 245 to 298 LSB and the top plate's swing to 118 to 141 mV, and the headroom stayed at 4.32 UT or more at the three corners of the sign-off (fullscale, slow_cold and fast_hot, on the same work).
+
+## Full-scale crossing stopped at slow_bcs
+
+The full-scale crossing run at ss, 1.08 V, 0 C with best-case passives (commit a1de244) stopped in ngspice with "timestep too small" at 157.5 us, 7 ns into a latch decision, with the latch's regenerating nodes about 20 mV above avdd from the strobe's edge and its pair still integrating. The first latch integrates for picoseconds and went through the same decision in the same deck. The present latch converted all eight frames when the deck's print step, and so ngspice's largest step, was 9 or 11 ns in place of 10 ns, with every row met (doc/crossings.md), so we take the stop as the simulator's and not the circuit's. It is not mended, and it stands on the pending list.
