@@ -107,7 +107,7 @@ To convert one frame at typical, with X at +75 mV and Y at +150 mV in the low ra
 
     make frame
 
-It builds the control logic, runs a settling frame and one conversion of the whole channel on transistors, and prints the bench's figures on one line, ending with the signed code. On commit b64ec82 it printed `code=104` (extracted core with the other blocks from schematics, tt), about half of the positive full-scale code of 198, as the halved X input should give. To run the tests, which build everything from source (the control logic, the CDAC netlist and the core's layout), run the known-answer tests of the measurement code and then `signoff run`, whole, on every configuration in `signoff/`:
+It builds the control logic, runs a settling frame and one conversion of the whole channel on transistors, and prints the bench's figures on one line, ending with the signed code. On commit f08cdb5 it printed `code=147` (extracted core with the other blocks from schematics, tt), about half of the positive full-scale code of 280, as the halved X input should give. To run the tests, which build everything from source (the control logic, the CDAC netlist and the core's layout), run the known-answer tests of the measurement code and then `signoff run`, whole, on every configuration in `signoff/`:
 
     make check
 
