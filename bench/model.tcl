@@ -1,10 +1,21 @@
 # Channel model against the transistors at one corner
+#
+#   tclsh bench/model.tcl                 block benches, the model, and three transistor frames
+#   tclsh bench/model.tcl --model-only    block benches and the model, without the transistor
+#                                         frames, for the model's own figures
+# The model's figures are the same in both, from the same block benches and seed.
 
 source [file join [file dirname [file normalize [info script]]] .. tcl measure.tcl]
 source [file join [file dirname [file normalize [info script]]] .. tcl bench.tcl]
 source [file join [file dirname [file normalize [info script]]] .. tcl model.tcl]
 
-dahcorr::post model {
+if {$argv ni {{} --model-only}} {
+    puts stderr "usage: tclsh bench/model.tcl ?--model-only?"
+    exit 1
+}
+set ::model_only [expr {$argv eq "--model-only"}]
+
+dahcorr::post [expr {$::model_only ? "model_blocks" : "model"}] {
     set root [file dirname [file dirname [file normalize [info script]]]]
     set corner [bench_env {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP
         SIGNOFF_IBIAS SIGNOFF_VREF SIGNOFF_VDD PDK_ROOT}]
@@ -124,6 +135,9 @@ alter vinpb dc=0
     set stimulus [model_stimulus $ypeak 0.6 11]
     set frames [run_model $root $dir [dict merge $parameters [dict create SEED $seed \
         TEMP_C $SIGNOFF_TEMP IBIAS $SIGNOFF_IBIAS VREF $SIGNOFF_VREF VDD $SIGNOFF_VDD]] $stimulus]
+    if {$::model_only} {
+        return [model_figures $frames $parameters]
+    }
 
     # Transistor frames: settling, then the positive and negative low-range full scale
     # The harness and the levels above the leaf cells are read from bench/ and ip/ with the leaf

@@ -370,30 +370,21 @@ echo \"\$line\" >> $codes
 
 # Comparison
 
-proc ::dahcorr::compare_frames {frames codes parameters} {
-    # The worst full-scale difference of the model from the transistors, in percent of the
-    # transistors' code, and the nonlinearity of the model's window results over the high range
+proc ::dahcorr::model_figures {frames parameters} {
+    # The model's own figures: its least low-range full-scale magnitude, the nonlinearity of its
+    # window results over the high range, and the parameters it ran with
     foreach frame $frames {
         set model([dict get $frame label]) $frame
     }
-    foreach code $codes {
-        set transistor([dict get $code label]) [dict get $code code]
-    }
-    set worst 0.0
     set least {}
     set figures {}
     foreach label {lo_pos lo_neg} {
-        if {![info exists model($label)] || ![info exists transistor($label)]} {
-            return -code error "no $label frame from both the model and the transistors"
+        if {![info exists model($label)]} {
+            return -code error "no $label frame from the model"
         }
         set m [dict get $model($label) code]
-        set t $transistor($label)
-        if {$t == 0} {
-            return -code error "the transistors' $label code is zero"
-        }
-        set worst [expr {max($worst, 100.0 * abs($m - $t) / abs($t))}]
         set least [expr {$least eq "" ? abs($m) : min($least, abs($m))}]
-        lappend figures model_${label}_lsb $m transistor_${label}_lsb $t
+        lappend figures model_${label}_lsb $m
     }
 
     set xs {}
@@ -408,9 +399,35 @@ proc ::dahcorr::compare_frames {frames codes parameters} {
         return -code error "[llength $xs] high-range levels, at least 11 needed"
     }
 
-    lappend figures fs_error_pct $worst fs_least_lsb $least hi_nl_pct [nonlinearity_pct $xs $values]
+    lappend figures fs_least_lsb $least hi_nl_pct [nonlinearity_pct $xs $values]
     dict for {name value} $parameters {
         lappend figures [string tolower $name] $value
     }
     return $figures
+}
+
+proc ::dahcorr::compare_frames {frames codes parameters} {
+    # The worst full-scale difference of the model from the transistors, in percent of the
+    # transistors' code, with the model's own figures
+    foreach frame $frames {
+        set model([dict get $frame label]) $frame
+    }
+    foreach code $codes {
+        set transistor([dict get $code label]) [dict get $code code]
+    }
+    set worst 0.0
+    set figures {}
+    foreach label {lo_pos lo_neg} {
+        if {![info exists model($label)] || ![info exists transistor($label)]} {
+            return -code error "no $label frame from both the model and the transistors"
+        }
+        set m [dict get $model($label) code]
+        set t $transistor($label)
+        if {$t == 0} {
+            return -code error "the transistors' $label code is zero"
+        }
+        set worst [expr {max($worst, 100.0 * abs($m - $t) / abs($t))}]
+        lappend figures transistor_${label}_lsb $t
+    }
+    return [list fs_error_pct $worst {*}$figures {*}[model_figures $frames $parameters]]
 }

@@ -211,6 +211,50 @@ case compare_frames.missing {
     expect_error {dahcorr::compare_frames $frames $codes {}} "*zero*"
 }
 
+# model_figures
+case model_figures.least_of_both_signs {
+    # The least magnitude is taken whichever sign holds it
+    set frames [list [model_frame lo_pos 0.15 1e6 190] [model_frame lo_neg -0.15 -1e6 -200] {*}[linear_sweep]]
+    set figures [dahcorr::model_figures $frames {C1_CT_X_LOW 0.2}]
+    expect_equal [dict get $figures fs_least_lsb] 190
+    expect_equal [dict get $figures model_lo_pos_lsb] 190
+    expect_equal [dict get $figures model_lo_neg_lsb] -200
+    expect_near [dict get $figures hi_nl_pct] 0 1e-9
+    expect_near [dict get $figures c1_ct_x_low] 0.2 1e-12
+    if {[dict exists $figures fs_error_pct]} {
+        fail "the model's own figures hold a comparison with the transistors"
+    }
+    set frames [list [model_frame lo_pos 0.15 1e6 200] [model_frame lo_neg -0.15 -1e6 -190] {*}[linear_sweep]]
+    expect_equal [dict get [dahcorr::model_figures $frames {}] fs_least_lsb] 190
+}
+
+case model_figures.same_as_the_comparison {
+    # The model bench and the model-only bench print the same model figures
+    set sweep [linear_sweep]
+    lset sweep 5 [model_frame hi_5 0.0 6.0]
+    set frames [list [model_frame lo_pos 0.15 5000 211] [model_frame lo_neg -0.15 5000 -207] {*}$sweep]
+    set codes [list [dict create label lo_pos code 200] [dict create label lo_neg code -200]]
+    set compared [dahcorr::compare_frames $frames $codes {KAPPA_Y 0.7}]
+    dict for {name value} [dahcorr::model_figures $frames {KAPPA_Y 0.7}] {
+        expect_equal [dict get $compared $name] $value
+    }
+    expect_equal [dict get [dahcorr::model_figures $frames {}] fs_least_lsb] 207
+}
+
+case model_figures.missing {
+    set frames [list [model_frame lo_pos 0.15 0 200] {*}[linear_sweep]]
+    expect_error {dahcorr::model_figures $frames {}} "*lo_neg*"
+    set frames [list [model_frame lo_pos 0.15 0 200] [model_frame lo_neg -0.15 0 -200] {*}[lrange [linear_sweep] 0 9]]
+    expect_error {dahcorr::model_figures $frames {}} "*10 high-range levels*"
+    expect_error {dahcorr::model_figures {} {}} "*lo_pos*"
+}
+
+# The bench's argument
+case model_bench.unknown_argument {
+    expect_error {exec tclsh [file join $root bench model.tcl] --frames-only} "*usage*"
+    expect_error {exec tclsh [file join $root bench model.tcl] --model-only extra} "*usage*"
+}
+
 # netlist_cells
 case netlist_cells.names {
     expect_equal [dahcorr::netlist_cells [file join $root tests cases netlist_cells.spice]] {tail cdac}
