@@ -241,7 +241,11 @@ P2.
        fast_hot (``doc/failures.md``). The bench compares every held level
        with the transient's and fails above 1 mV. The window term at
        fast_hot went from 288 to 252 uV.
-     - Own row ``noise_hold_levels`` (at most 1 mV) at every corner.
+     - Own row ``noise_hold_levels`` (at most 1 mV) at every corner. With
+       the inductors the held levels equal the transient's by construction,
+       so the row guards the bench against a return to a resistive hold and
+       is not counted as a test of the design; the known-answer tests of
+       ``level_error`` check the comparison itself.
    * - T3
      - The cascode lift was 0.185 avdd, so at ff, 1.08 V, 70 C with the input
        common mode at 0.6 V, M6 kept about 3.75 UT.

@@ -21,9 +21,10 @@ XEI3 penon penb avdd avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p p
 XEI4 penon penb avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Hold capacitor, 4 pF
-* Its kT/C, sampled when it leaves bal, is a term of the conversion noise, 61 uV at X
-* at fast_hot. It also halves the step that the pair's gate charge leaves on it when
-* the preamp is powered, which was 0.85 mV at tt on 2 pF.
+* Its kT/C, sampled when it leaves bal, is a term of the conversion noise, 43.5 uV at X
+* at fast_hot (noise bench, whole run of ab805cc), where 2 pF would give about 61 uV.
+* It also halves the step that the pair's gate charge leaves on it when the preamp is
+* powered, which was 0.85 mV at tt on 2 pF.
 XCH hold avss cap_cmim w=51.6u l=51.6u
 
 * Hold to bal

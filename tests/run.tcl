@@ -76,6 +76,15 @@ set helpers {
         return $dir
     }
 
+    proc write_file {path text} {
+        # Writes text to path as it is, making its folder
+        file mkdir [file dirname $path]
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+        return $path
+    }
+
     proc case_file {name} {
         global root
         set channel [open [file join $root tests cases $name] r]
@@ -112,9 +121,7 @@ set helpers {
         global env
         set dir [scratch]
         foreach {file text} $files {
-            set channel [open [file join $dir $file] w]
-            puts -nonewline $channel $text
-            close $channel
+            write_file [file join $dir $file] $text
         }
         if {$set_dir} {
             set env(SIGNOFF_DIR) $dir

@@ -18,13 +18,6 @@ proc replace_once {text old new} {
     return [string replace $text $first [expr {$first + [string length $old] - 1}] $new]
 }
 
-proc write_file {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # route_violations
 case flow.route_violations.last_iteration {
     # The second iteration's 20 are repaired by the third

@@ -122,11 +122,7 @@ case read_model_frames.known_file {
 }
 
 proc model_file {text} {
-    set path [file join [scratch] frames.txt]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
+    return [write_file [file join [scratch] frames.txt] $text]
 }
 
 case read_model_frames.garbled {

@@ -2,13 +2,6 @@
 
 source [file join $root tools plots.tcl]
 
-proc put {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 proc cells {core} {
     return "* The cells of a bench\n* gilbert_core$core\n.subckt gilbert_core a b\n.ends\n"
 }
@@ -19,17 +12,17 @@ proc fake_run {} {
     set run [scratch]
     foreach corner {tt slow_cold fast_hot} {
         set dir [file join $run spec linearity $corner]
-        put [file join $dir linearity.txt] [case_file plots_linearity.txt]
-        put [file join $dir cells.spice] [cells ", extracted by Magic"]
+        write_file [file join $dir linearity.txt] [case_file plots_linearity.txt]
+        write_file [file join $dir cells.spice] [cells ", extracted by Magic"]
         set dir [file join $run spec noise $corner]
-        put [file join $dir onoise.txt] [case_file plots_onoise.txt]
-        put [file join $dir command.log] [case_file plots_noise_command.log]
-        put [file join $dir cells.spice] [cells ", extracted by Magic"]
+        write_file [file join $dir onoise.txt] [case_file plots_onoise.txt]
+        write_file [file join $dir command.log] [case_file plots_noise_command.log]
+        write_file [file join $dir cells.spice] [cells ", extracted by Magic"]
     }
     for {set n 1} {$n <= 30} {incr n} {
         set dir [file join $run spec offset tt_sample_$n]
-        put [file join $dir post.log] "offset_lsb = [expr {$n % 7 - 3}]\n"
-        put [file join $dir cells.spice] [cells ", extracted by Magic"]
+        write_file [file join $dir post.log] "offset_lsb = [expr {$n % 7 - 3}]\n"
+        write_file [file join $dir cells.spice] [cells ", extracted by Magic"]
     }
     return $run
 }
@@ -83,11 +76,11 @@ case plots.linearity_files {
     expect_error {plots::linearity [file join tests cases plots_none.txt]} "*plots_none.txt is missing*"
     set dir [scratch]
     set lines [split [string trim [case_file plots_linearity.txt]] \n]
-    put [file join $dir short.txt] [join [lrange $lines 1 end] \n]\n
+    write_file [file join $dir short.txt] [join [lrange $lines 1 end] \n]\n
     expect_error {plots::linearity [file join $dir short.txt]} "*10 levels, at least 11*"
-    put [file join $dir twice.txt] [join [linsert $lines 0 [lindex $lines 3]] \n]\n
+    write_file [file join $dir twice.txt] [join [linsert $lines 0 [lindex $lines 3]] \n]\n
     expect_error {plots::linearity [file join $dir twice.txt]} "*repeats the level 0.15 V*"
-    put [file join $dir empty.txt] ""
+    write_file [file join $dir empty.txt] ""
     expect_error {plots::linearity [file join $dir empty.txt]} "*empty*"
 }
 
@@ -122,13 +115,13 @@ case plots.offsets {
     lassign [plots::mean_sigma $codes] mean
     expect_near $mean [expr {-3.0 / 30}] 1e-12
 
-    put [file join $dir tt_sample_4 post.log] "offset_lsb = 1.5\n"
+    write_file [file join $dir tt_sample_4 post.log] "offset_lsb = 1.5\n"
     expect_error {plots::offsets $dir 30} "*tt_sample_4*not a code*"
-    put [file join $dir tt_sample_4 post.log] "offset_lsb = --\n"
+    write_file [file join $dir tt_sample_4 post.log] "offset_lsb = --\n"
     expect_error {plots::offsets $dir 30} "*tt_sample_4*not a number*"
-    put [file join $dir tt_sample_4 post.log] "offset: failed\n"
+    write_file [file join $dir tt_sample_4 post.log] "offset: failed\n"
     expect_error {plots::offsets $dir 30} "*tt_sample_4/post.log has no offset_lsb*"
-    put [file join $dir tt_sample_4 post.log] "offset_lsb = 1\noffset_lsb = 2\n"
+    write_file [file join $dir tt_sample_4 post.log] "offset_lsb = 1\noffset_lsb = 2\n"
     expect_error {plots::offsets $dir 30} "*offset_lsb is given twice*"
     file delete [file join $dir tt_sample_4 post.log]
     expect_error {plots::offsets $dir 30} "*tt_sample_4/post.log is missing*"
@@ -188,15 +181,15 @@ case plots.noise_files {
     expect_near [lindex $density 0] 4e-6 1e-12
     expect_near $gain 0.5 1e-12
 
-    put [file join $dir command.log] "noise_uv = 252.8\n"
+    write_file [file join $dir command.log] "noise_uv = 252.8\n"
     expect_error {plots::noise $dir} "*command.log has no gain*"
-    put [file join $dir command.log] "gain = -0.5\n"
+    write_file [file join $dir command.log] "gain = -0.5\n"
     expect_error {plots::noise $dir} "*gain -0.5 is not positive*"
-    put [file join $dir command.log] "gain = 0.5V\n"
+    write_file [file join $dir command.log] "gain = 0.5V\n"
     expect_error {plots::noise $dir} "*not a number*"
     file delete [file join $dir command.log]
     expect_error {plots::noise $dir} "*command.log is missing*"
-    put [file join $dir onoise.txt] "1 2e-6\n10 2e-6 3\n"
+    write_file [file join $dir onoise.txt] "1 2e-6\n10 2e-6 3\n"
     expect_error {plots::noise $dir} "*onoise.txt line 2: 3 fields, 2 expected*"
 }
 
@@ -215,9 +208,9 @@ case plots.model_parameters {
 
     set dir [scratch]
     set text [case_file plots_model_command.log]
-    put [file join $dir missing.log] [regsub -line {^c_window = .*$} $text ""]
+    write_file [file join $dir missing.log] [regsub -line {^c_window = .*$} $text ""]
     expect_error {plots::model_parameters [file join $dir missing.log]} "*has no c_window*"
-    put [file join $dir garbled.log] [regsub -line {^kappa_y = .*$} $text "kappa_y = 0.7o"]
+    write_file [file join $dir garbled.log] [regsub -line {^kappa_y = .*$} $text "kappa_y = 0.7o"]
     expect_error {plots::model_parameters [file join $dir garbled.log]} "*kappa_y*not a number*"
     expect_error {plots::model_parameters [file join $dir none.log]} "*none.log is missing*"
 }
@@ -242,10 +235,10 @@ case plots.netlist {
     expect_equal [plots::netlist $extracted] \
         "transistors, Gilbert core from its extracted layout, other blocks from their schematics"
     set dir [file join $run spec noise tt]
-    put [file join $dir cells.spice] [cells ""]
+    write_file [file join $dir cells.spice] [cells ""]
     expect_error {plots::netlist $extracted} "*extracted in some*"
     expect_equal [plots::netlist [list $dir]] "transistors, every block from its schematic"
-    put [file join $dir cells.spice] "* tail\n.subckt tail a\n.ends\n"
+    write_file [file join $dir cells.spice] "* tail\n.subckt tail a\n.ends\n"
     expect_error {plots::netlist [list $dir]} "*has no gilbert_core*"
     file delete [file join $dir cells.spice]
     expect_error {plots::netlist [list $dir]} "*cells.spice is missing*"
@@ -271,7 +264,7 @@ case plots.script_stops {
     expect_stop $run "*linearity/fast_hot/linearity.txt is missing*"
 
     set run [fake_run]
-    put [file join $run spec noise slow_cold command.log] "gain = abc\n"
+    write_file [file join $run spec noise slow_cold command.log] "gain = abc\n"
     expect_stop $run "*noise/slow_cold/command.log: gain \"abc\" is not a number*"
 
     set run [fake_run]

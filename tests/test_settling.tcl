@@ -1,11 +1,7 @@
 # SAR settling at the strobes
 
 proc trials_file {text} {
-    set path [file join [scratch] settle.txt]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
+    return [write_file [file join [scratch] settle.txt] $text]
 }
 
 proc trials_of {text} {
