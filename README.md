@@ -51,7 +51,7 @@ The figures below are from the whole run `signoff run -j 4 signoff/dahcorr.toml`
 | Full scale after an over-range frame against after an in-range one (LSB, own row) | at most 4 | 0 | 0 | 0 | met |
 | Least full-scale code of the model, low range (LSB, own row) | 120 to 420 | 276 | 291 | 247 | met |
 
-The held-level row of the noise bench reads 0.00 by construction, as an inductor beside each hold fixes its DC level; it guards the bench against a return to a resistive hold, which left the gates 33 to 46 mV high (doc/failures.md), and is not counted as a test of the design. The offset samples have a mean of -0.2 LSB and a sigma of 10.4 LSB. The full-scale bench also prints the top-plate swing at the end of the window (133, 141 and 118 mV at tt, slow_cold and fast_hot), the least VDS of M4 and M6 there (147, 132 and 158 mV), M8's least VSD (194, 252 and 128 mV) and the wall time of a frame (about 63 s on one thread, with eight runs sharing the machine). The noise bench measures C1/CT of the X gates as 0.201, 0.202 and 0.200 and their capacitance as 6.04, 6.60 and 5.47 pF, with xp and xn driven in antiphase, and the gain from X to the top plate over the window as 0.95, 1.02 and 0.83 V/V. The power is what each host source delivers, averaged over two frames: avdd 1.563 uW, vgc 0.016 uW and the 500 nA bias at avdd 0.600 uW, while vref sinks on average and counts as zero. The spec checks of the channel run took 2426 s of wall time on 4 cores, with the crossing runs sharing the machine, and its fault checks 622 s, when the model fault still reran the transistor frames. `.ci/run` on a clean clone of commit 9f367cf, which changes only how the model's own row and the order of the own rows are run, with an empty HOME, took 18 minutes (1077 s) on 8 cores, 1042 s of them the channel's spec checks and 19 s its fault checks; it gave the same figure on every row and ended SIGNOFF PASS for both configurations.
+The held-level row of the noise bench reads 0.00 by construction, as an inductor beside each hold fixes its DC level; it guards the bench against a return to a resistive hold, which left the gates 33 to 46 mV high (doc/failures.md), and is not counted as a test of the design. The offset samples have a mean of -0.2 LSB and a sigma of 10.4 LSB. The full-scale bench also prints the top-plate swing at the end of the window (133, 141 and 118 mV at tt, slow_cold and fast_hot), the least VDS of M4 and M6 there (147, 132 and 158 mV), M8's least VSD (194, 252 and 128 mV) and the wall time of a frame (about 63 s on one thread, with eight runs sharing the machine). The noise bench measures C1/CT of the X gates as 0.201, 0.202 and 0.200 and their capacitance as 6.04, 6.60 and 5.47 pF, with xp and xn driven in antiphase, and the gain from X to the top plate over the window as 0.95, 1.02 and 0.83 V/V. The power is what each host source delivers, averaged over two frames: avdd 1.563 uW, vgc 0.016 uW and the 500 nA bias at avdd 0.600 uW, while vref sinks on average and counts as zero. The spec checks of the channel run took 2426 s of wall time on 4 cores, with the crossing runs sharing the machine, and its fault checks 622 s, when the model fault still reran the transistor frames. `.ci/run` on a clean clone of commit 9f367cf, which changes only how the model's own row and the order of the own rows are run, with an empty HOME, took 18 minutes (1077 s) on 8 cores, 1042 s of them the channel's spec checks and 19 s its fault checks; it gave the same figure on every row and ended SIGNOFF PASS for both configurations. The same on commit 94ff5fe, which changes only tests, comments and documents, took 22 minutes (1339 s; spec checks 1286 s, fault checks 31 s), with the same figures and verdicts.
 
 The drawn core is 81,109 um2 (doc/gilbert_core.png, drawn by doc/plot_layout.py from the GDS of commit b64ec82, whose layout script is unchanged since). Its rows below are from `signoff run signoff/gilbert_core.toml` on the work of commit ab805cc. The kit's KLayout DRC finds no error in it and netgen matches it to `ip/gilbert_core.spice`. Its own rows, on the extracted layout:
 
