@@ -27,6 +27,7 @@ rclk clk_s clk 50
 ven en_s 0 pwl(0 0 1.1u 0 1.105u {dvdd})
 ren en_s en 1k
 rrange range_s range 1k
+rchop chop_s chop 1k
 
 * sensor and excitation through 1 kohm, with 1 pF of pad and wire
 rxp xp_s xp 1k
@@ -38,7 +39,7 @@ cxn xn 0 1p
 cyp yp 0 1p
 cyn yn 0 1p
 
-Xdut xp xn yp yn ib vgc vref clk en range
+Xdut xp xn yp yn ib vgc vref clk en range chop
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid
 + avdd 0 dvdd 0 dahcorr
 

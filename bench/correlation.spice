@@ -10,6 +10,7 @@ bxn xn_s 0 v = {vcm} - {peak/2} * (time < {t_dc} ? 1 : sin(2*pi*{freq}*(time - {
 byp yp_s 0 v = {vcm} + {peak/2} * (time < {t_dc} ? 1 : time < {t_quad} ? sin(2*pi*{freq}*(time - {t_window})) : cos(2*pi*{freq}*(time - {t_window})))
 byn yn_s 0 v = {vcm} - {peak/2} * (time < {t_dc} ? 1 : time < {t_quad} ? sin(2*pi*{freq}*(time - {t_window})) : cos(2*pi*{freq}*(time - {t_window})))
 vrange range_s 0 0
+vchop chop_s 0 0
 
 .control
 save v(dvdd) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

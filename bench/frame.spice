@@ -7,6 +7,7 @@ vxn xn_s 0 {vcm-0.0375}
 vyp yp_s 0 {vcm+0.075}
 vyn yn_s 0 {vcm-0.075}
 vrange range_s 0 0
+vchop chop_s 0 0
 
 .include read_code.inc
 .end

@@ -9,6 +9,7 @@ vxn xn_s 0 pwl(0u {vcm-0.075} 64.25u {vcm-0.075} 64.255u {vcm+0.075} 96.25u {vcm
 vyp yp_s 0 pwl(0u {vcm+0.075} 64.25u {vcm+0.075} 64.255u {vcm-0.075} 128.25u {vcm-0.075} 128.255u {vcm+0.075} 160.25u {vcm+0.075} 160.255u {vcm+0.3} 192.25u {vcm+0.3} 192.255u {vcm-0.3} 256.25u {vcm-0.3} 256.255u {vcm+0.3})
 vyn yn_s 0 pwl(0u {vcm-0.075} 64.25u {vcm-0.075} 64.255u {vcm+0.075} 128.25u {vcm+0.075} 128.255u {vcm-0.075} 160.25u {vcm-0.075} 160.255u {vcm-0.3} 192.25u {vcm-0.3} 192.255u {vcm+0.3} 256.25u {vcm+0.3} 256.255u {vcm-0.3})
 vrange range_s 0 pwl(0u 0 160.25u 0 160.255u {dvdd})
+vchop chop_s 0 0
 
 * temperature for the thermal voltage
 btemp celsius 0 v=temper

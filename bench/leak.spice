@@ -42,7 +42,7 @@ vlow low 0 0
 
 * tail and cell, the top plate forced to bal, then bal + 50 mV, then bal - 50 mV
 Xtail ib tail hi avdd 0 tail
-Xcell xp xn yp yn vgc vref tail top bal rst shift inp inp steer hi avdd 0 gilbert
+Xcell xp xn yp yn vgc vref tail top bal rst shift inp inp 0 steer hi avdd 0 gilbert
 vstep step 0 pwl(0 0 {10*tck} 0 {10*tck+5n} 0.05 {14*tck} 0.05 {14*tck+5n} -0.05)
 * The forcing source returns its current to ground: a source between top and bal would
 * feed it into the mirror diode and halve the conductance that it reads.

@@ -43,7 +43,7 @@ vlow low 0 0
 
 * tail, cell, CDAC at midscale, and the idle preamp on the top plate
 Xtail ib tail hi avdd 0 tail
-Xcell xp xn yp yn vgc vref tail top bal rst shift inp inp steer hi avdd 0 gilbert
+Xcell xp xn yp yn vgc vref tail top bal rst shift inp inp 0 steer hi avdd 0 gilbert
 Xdac top bal vref tie low hi low low low low low low low low low avdd 0 cdac
 Xpre top bal vref tie low low ib outp outn avdd 0 preamp
 

@@ -9,6 +9,7 @@ vxn xn_s 0 pwl(0u {vcm-0.075} 96.25u {vcm-0.075} 96.255u {vcm+0.15} 128.25u {vcm
 vyp yp_s 0 {vcm+0.075}
 vyn yn_s 0 {vcm-0.075}
 vrange range_s 0 0
+vchop chop_s 0 0
 
 .control
 save v(dvdd) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

@@ -7,6 +7,7 @@ vxn xn_s 0 {vcm-0.075}
 vyp yp_s 0 {vcm+0.075}
 vyn yn_s 0 {vcm-0.075}
 vrange range_s 0 0
+vchop chop_s 0 0
 
 * the bias current as a number for the control section
 vbias_value bias_value 0 {ibias}

@@ -28,7 +28,7 @@ vhigh high_s 0 {dvdd}
 rhigh high_s high 1k
 
 Xtail ib tail high avdd 0 tail
-Xcell xp xn yp yn vgc vref tail top bal rst low low low low high avdd 0 gilbert
+Xcell xp xn yp yn vgc vref tail top bal rst low low low low low high avdd 0 gilbert
 Xdac top bal vref high low low low low low low low low low low low avdd 0 cdac
 
 * gates start 0.2 V either side of vgc

@@ -14,10 +14,10 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Drivers, loads and the cells' fanout limit
-set host_inputs [get_ports {en range_hi}]
-set analog_outputs [get_ports {rst shift inp_a inp_b tie pull steer pre_en tail_on dac[*]}]
+set host_inputs [get_ports {en range_hi chop}]
+set analog_outputs [get_ports {rst shift inp_a inp_b tie pull steer pre_en tail_on swap dac[*]}]
 set host_outputs [get_ports {code[*] valid}]
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk en range_hi cmp}]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk en range_hi chop cmp}]
 set_load 0.02 [all_outputs]
 set_max_fanout 8 [current_design]
 

@@ -6,19 +6,19 @@
 .include latch.spice
 .include ctrl.spice
 
-.subckt dahcorr xp xn yp yn ibias vgc vref clk en range
+.subckt dahcorr xp xn yp yn ibias vgc vref clk en range chop
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid
 + avdd avss dvdd dvss
 
 * analog path
 Xtail ibias tail tail_on avdd avss tail
-Xcell xp xn yp yn vgc vref tail top bal rst shift inp_a inp_b steer tail_on avdd avss gilbert
+Xcell xp xn yp yn vgc vref tail top bal rst shift inp_a inp_b swap steer tail_on avdd avss gilbert
 Xdac top bal vref tie pull d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 avdd avss cdac
 Xpre top bal vref tie pull pre_en ibias outp outn avdd avss preamp
 Xlatch outp outn strobe cmp avdd avss latch
 
 * frame and SAR control on dvdd
-Xctrl clk en range cmp rst shift inp_a inp_b tie pull steer pre_en strobe tail_on
+Xctrl clk en range chop cmp rst shift inp_a inp_b tie pull steer pre_en strobe tail_on swap
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid dvdd dvss ctrl
 
@@ -35,6 +35,7 @@ CWRST rst avss 30f
 CWSHIFT shift avss 30f
 CWINPA inp_a avss 30f
 CWINPB inp_b avss 30f
+CWSWAP swap avss 30f
 CWSTEER steer avss 30f
 CWTAILON tail_on avss 30f
 CWTIE tie avss 20f

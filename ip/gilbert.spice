@@ -2,12 +2,12 @@
 .include gilbert_core.spice
 .include gilbert_switch.spice
 
-.subckt gilbert xp xn yp yn vgc vref tail top bal rst shift inp_a inp_b steer en avdd avss
+.subckt gilbert xp xn yp yn vgc vref tail top bal rst shift inp_a inp_b swap steer en avdd avss
 
 Xcore gxp gxn gyp gyn pxpa pxpb pxna pxnb pypa pypb pyna pynb psh vgc vcas pcas tail out bal
 + avdd avss gilbert_core
 Xswitch xp xn yp yn vgc vref gxp gxn gyp gyn pxpa pxpb pxna pxnb pypa pypb pyna pynb psh vcas pcas
-+ top out bal rst shift inp_a inp_b steer en avdd avss gilbert_switch
++ top out bal rst shift inp_a inp_b swap steer en avdd avss gilbert_switch
 
 * routes between the drawn core and the switches, about 30 um for each gate and
 * 100 um for out and bal

@@ -6,11 +6,14 @@
 XM1 sy1 gyp tail avss sg13_lv_nmos w=12u l=2u ng=2 as=1.8p ad=1.8p ps=15.6u pd=15.6u
 XM2 sy2 gyn tail avss sg13_lv_nmos w=12u l=2u ng=2 as=1.8p ad=1.8p ps=15.6u pd=15.6u
 
-* X pairs, gates shared: 48 um2 each for 0.56 mV sigma, deep weak inversion at 125 nA
-XM3 dxb gxp sy1 avss sg13_lv_nmos w=24u l=2u ng=4 as=3.6p ad=3.6p ps=30u pd=30u
-XM4 dxo gxn sy1 avss sg13_lv_nmos w=24u l=2u ng=4 as=3.6p ad=3.6p ps=30u pd=30u
-XM5 dxb gxn sy2 avss sg13_lv_nmos w=24u l=2u ng=4 as=3.6p ad=3.6p ps=30u pd=30u
-XM6 dxo gxp sy2 avss sg13_lv_nmos w=24u l=2u ng=4 as=3.6p ad=3.6p ps=30u pd=30u
+* X pairs, gates shared: 192 um2 each for 0.28 mV sigma, deep weak inversion at 125 nA.
+* The sum of the two pairs' offsets times tanh(ay) follows Y, so chopping leaves it:
+* 2.4 LSB sigma at tt with Y at full scale, where 48 um2 devices left 6.5 LSB.
+* W/L stays 12, so VGS and the headroom stay as they were.
+XM3 dxb gxp sy1 avss sg13_lv_nmos w=48u l=4u ng=8 as=7.2p ad=7.2p ps=60u pd=60u
+XM4 dxo gxn sy1 avss sg13_lv_nmos w=48u l=4u ng=8 as=7.2p ad=7.2p ps=60u pd=60u
+XM5 dxb gxn sy2 avss sg13_lv_nmos w=48u l=4u ng=8 as=7.2p ad=7.2p ps=60u pd=60u
+XM6 dxo gxp sy2 avss sg13_lv_nmos w=48u l=4u ng=8 as=7.2p ad=7.2p ps=60u pd=60u
 
 * cascodes: the X devices alone give about 3.5 Mohm at out, a 50 us leak on the
 * top plate; the cascode lifts it past 30 Mohm. Twice the X devices' W/L at twice
@@ -24,7 +27,7 @@ XM7 bal bal avdd avdd sg13_lv_pmos w=24u l=5u ng=4 as=3.6p ad=3.6p ps=31.2u pd=3
 XM8 out bal avdd avdd sg13_lv_pmos w=24u l=5u ng=4 as=3.6p ad=3.6p ps=31.2u pd=31.2u
 
 * gate dividers of one 14.15 um unit (about 300 fF)
-* X gate: C1a 1, C1b 3, C2 15 units, so C1/CT is near 0.2 with the gate and wiring.
+* X gate: C1a 1, C1b 3, C2 13 units, so C1/CT is near 0.2 with the gate and wiring.
 * Y gate: C1a 1, C1b 3, C2 7, shift 3 units, C1/CT near 0.28, which lifts the gain
 * and lowers the X-referred noise.
 
@@ -46,8 +49,6 @@ XCxpV9 gxp vgc cap_cmim w=14.15u l=14.15u
 XCxpV10 gxp vgc cap_cmim w=14.15u l=14.15u
 XCxpV11 gxp vgc cap_cmim w=14.15u l=14.15u
 XCxpV12 gxp vgc cap_cmim w=14.15u l=14.15u
-XCxpV13 gxp vgc cap_cmim w=14.15u l=14.15u
-XCxpV14 gxp vgc cap_cmim w=14.15u l=14.15u
 
 * gxn
 XCxnA0 gxn pxna cap_cmim w=14.15u l=14.15u
@@ -67,8 +68,6 @@ XCxnV9 gxn vgc cap_cmim w=14.15u l=14.15u
 XCxnV10 gxn vgc cap_cmim w=14.15u l=14.15u
 XCxnV11 gxn vgc cap_cmim w=14.15u l=14.15u
 XCxnV12 gxn vgc cap_cmim w=14.15u l=14.15u
-XCxnV13 gxn vgc cap_cmim w=14.15u l=14.15u
-XCxnV14 gxn vgc cap_cmim w=14.15u l=14.15u
 
 * gyp
 XCypA0 gyp pypa cap_cmim w=14.15u l=14.15u

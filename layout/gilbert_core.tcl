@@ -122,7 +122,7 @@ gds readonly true
 
 # Device cells
 set mos_common {w 6 guard 0 topc 0 botc 1 conn_gates 1 viagate 0 doports 0}
-device gilbert_core_xpair sg13_lv_nmos [dict merge $mos_common {l 2 nf 2}]
+device gilbert_core_xpair sg13_lv_nmos [dict merge $mos_common {l 4 nf 4}]
 device gilbert_core_ypair sg13_lv_nmos [dict merge $mos_common {l 2 nf 1}]
 device gilbert_core_cascode sg13_lv_nmos [dict merge $mos_common {l 1 nf 2}]
 device gilbert_core_mirror sg13_lv_pmos [dict merge $mos_common {l 5 nf 1}]
@@ -130,7 +130,7 @@ device gilbert_core_unit cap_cmim [list w $unit_size l $unit_size nx 1 ny 1 dopo
 
 # Width, gate length and fingers of each cell
 set cells {
-    xpair   {cell gilbert_core_xpair   width 5.06 l 2 nf 2}
+    xpair   {cell gilbert_core_xpair   width 17.82 l 4 nf 4}
     ypair   {cell gilbert_core_ypair   width 2.68 l 2 nf 1}
     dummy   {cell gilbert_core_ypair   width 2.68 l 2 nf 1}
     cascode {cell gilbert_core_cascode width 3.06 l 1 nf 2}
@@ -149,10 +149,10 @@ select top cell
 set array_columns {
     {K - {g g g k D} {g g g g D}}
     {Y n {v s b D D}}
-    {X p {v v b v v}}
+    {X p {v v b v D}}
     {Y p {v s a v D}}
     {X n {v v a v D}}
-    {X n {v v b v v}}
+    {X n {v v b v D}}
     {Y n {v s b v D}}
     {X p {v v b v v}}
     {Y p {v v b D D}}

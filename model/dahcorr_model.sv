@@ -4,6 +4,7 @@
 // for each input, charges the top plate, less what leaks back through the cell's output resistance.
 // The held top-plate voltage, moved by the DAC word, is compared with the hold level at each trial
 // strobe, and the SAR and frame timing are those of rtl/dahcorr_ctrl.sv, which the model instantiates.
+// In a swapped frame of chop mode the cell sees -Y.
 // Every parameter comes from a block bench at one corner (bench/model.tcl).
 
 `timescale 1ns / 1ps
@@ -41,6 +42,7 @@ module dahcorr_model #(
     input  logic       clk,
     input  logic       en,
     input  logic       range,
+    input  logic       chop,
     output logic [9:0] code,
     output logic       valid,
     input  real        avdd,
@@ -53,7 +55,7 @@ module dahcorr_model #(
   localparam real CHARGE = 1.602176634e-19;
   localparam real UT = BOLTZMANN * (TEMP_C + 273.15) / CHARGE;
 
-  logic       rst, shift, inp_a, inp_b, tie, pull, steer, pre_en, strobe, tail_on;
+  logic       rst, shift, inp_a, inp_b, tie, pull, steer, pre_en, strobe, tail_on, swap;
   logic [9:0] dac;
   logic       cmp;
 
@@ -61,6 +63,7 @@ module dahcorr_model #(
       .clk     (clk),
       .en      (en),
       .range_hi(range),
+      .chop    (chop),
       .cmp     (cmp),
       .rst     (rst),
       .shift   (shift),
@@ -72,6 +75,7 @@ module dahcorr_model #(
       .pre_en  (pre_en),
       .strobe  (strobe),
       .tail_on (tail_on),
+      .swap    (swap),
       .dac     (dac),
       .code    (code),
       .valid   (valid)
@@ -85,7 +89,7 @@ module dahcorr_model #(
     c1_ct_x = inp_b ? C1_CT_X_LOW : C1_CT_X_HIGH;
     c1_ct_y = inp_b ? C1_CT_Y_LOW : C1_CT_Y_HIGH;
     ax      = KAPPA_X * c1_ct_x * (xp - xn) / (2.0 * UT);
-    ay      = KAPPA_Y * c1_ct_y * (yp - yn) / (2.0 * UT);
+    ay      = KAPPA_Y * c1_ct_y * (swap ? yn - yp : yp - yn) / (2.0 * UT);
     i_tail  = TAIL_GAIN * ibias;
     i_out   = i_tail * $tanh(ay) * $tanh(ax) + I_OFFSET;
   end

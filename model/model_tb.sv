@@ -1,8 +1,8 @@
 // Frames of the channel model from a stimulus file
 //
-// Each line of +stimulus gives one frame: label, product sign, range (0 low, 1 high) and the
-// differential X and Y in volts. A settling frame with the first line's inputs comes first, as on
-// the transistors. Each frame's code, valid and window result go to +out as one line.
+// Each line of +stimulus gives one frame: label, product sign, range (0 low, 1 high), chop (0 or 1)
+// and the differential X and Y in volts. A settling frame with the first line's inputs comes first,
+// as on the transistors. Each frame's code, valid and window result go to +out as one line.
 
 `timescale 1ns / 1ps
 
@@ -33,7 +33,7 @@ module model_tb #(
   localparam int MAX_FRAMES = 256;
 
   real xp = VCM, xn = VCM, yp = VCM, yn = VCM;
-  logic clk = 1'b0, en = 1'b0, range_hi = 1'b0;
+  logic clk = 1'b0, en = 1'b0, range_hi = 1'b0, chop = 1'b0;
   logic [9:0] code;
   logic valid;
 
@@ -46,7 +46,7 @@ module model_tb #(
       .SEED(SEED), .TEMP_C(TEMP_C)
   ) model (
       .xp(xp), .xn(xn), .yp(yp), .yn(yn), .ibias(IBIAS), .vgc(0.55), .vref(VREF),
-      .clk(clk), .en(en), .range(range_hi), .code(code), .valid(valid),
+      .clk(clk), .en(en), .range(range_hi), .chop(chop), .code(code), .valid(valid),
       .avdd(VDD), .avss(0.0), .dvdd(VDD), .dvss(0.0)
   );
 
@@ -55,7 +55,7 @@ module model_tb #(
   always #250 clk = ~clk;
 
   string labels[MAX_FRAMES];
-  int signs[MAX_FRAMES], ranges[MAX_FRAMES];
+  int signs[MAX_FRAMES], ranges[MAX_FRAMES], chops[MAX_FRAMES];
   real xs[MAX_FRAMES], ys[MAX_FRAMES];
   int count = 0;
 
@@ -65,11 +65,12 @@ module model_tb #(
     yp = VCM + ys[index] / 2.0;
     yn = VCM - ys[index] / 2.0;
     range_hi = ranges[index] != 0;
+    chop = chops[index] != 0;
   endtask
 
   initial begin
     string stimulus, out_path, label;
-    int file, out, sign, range_value, fields;
+    int file, out, sign, range_value, chop_value, fields;
     real x, y;
 
     if (!$value$plusargs("stimulus=%s", stimulus) || !$value$plusargs("out=%s", out_path)) begin
@@ -82,8 +83,8 @@ module model_tb #(
       $fatal(1);
     end
     while (!$feof(file)) begin
-      fields = $fscanf(file, "%s %d %d %f %f\n", label, sign, range_value, x, y);
-      if (fields == 5) begin
+      fields = $fscanf(file, "%s %d %d %d %f %f\n", label, sign, range_value, chop_value, x, y);
+      if (fields == 6) begin
         if (count == MAX_FRAMES) begin
           $display("error: more than %0d frames in %s", MAX_FRAMES, stimulus);
           $fatal(1);
@@ -91,11 +92,12 @@ module model_tb #(
         labels[count] = label;
         signs[count] = sign;
         ranges[count] = range_value;
+        chops[count] = chop_value;
         xs[count] = x;
         ys[count] = y;
         count++;
       end else if (fields > 0) begin
-        $display("error: %s line %0d is not 'label sign range x y'", stimulus, count + 1);
+        $display("error: %s line %0d is not 'label sign range chop x y'", stimulus, count + 1);
         $fatal(1);
       end
     end

@@ -1,17 +1,18 @@
 // dahcorr_ctrl behind one input and one output vector for ngspice d_cosim
 
 module dahcorr_cosim (
-    input  logic [3:0]  pins_in,
-    output logic [30:0] pins_out
+    input  logic [4:0]  pins_in,
+    output logic [31:0] pins_out
 );
 
-  logic       rst, shift, inp_a, inp_b, tie, pull, steer, pre_en, strobe, tail_on, valid;
+  logic       rst, shift, inp_a, inp_b, tie, pull, steer, pre_en, strobe, tail_on, swap, valid;
   logic [9:0] dac, code;
 
   dahcorr_ctrl ctrl (
-      .clk     (pins_in[3]),
-      .en      (pins_in[2]),
-      .range_hi(pins_in[1]),
+      .clk     (pins_in[4]),
+      .en      (pins_in[3]),
+      .range_hi(pins_in[2]),
+      .chop    (pins_in[1]),
       .cmp     (pins_in[0]),
       .rst     (rst),
       .shift   (shift),
@@ -23,12 +24,14 @@ module dahcorr_cosim (
       .pre_en  (pre_en),
       .strobe  (strobe),
       .tail_on (tail_on),
+      .swap    (swap),
       .dac     (dac),
       .code    (code),
       .valid   (valid)
   );
 
   // d_cosim counts vector bits from the most significant one
-  assign pins_out = {rst, shift, inp_a, inp_b, tie, pull, steer, pre_en, strobe, tail_on, dac, code, valid};
+  assign pins_out = {rst, shift, inp_a, inp_b, tie, pull, steer, pre_en, strobe, tail_on, swap,
+                     dac, code, valid};
 
 endmodule

@@ -3,13 +3,16 @@
 // A six-bit counter steps through the 64 clocks of a frame, and every switch output is a register
 // loaded with the decode of the next phase, so it changes on the rising edge that starts that phase.
 // During the ten trials the DAC word is built sign bit first from the comparator, and the finished
-// word is stored as a two's complement code with a one-clock valid. en low returns every register to
-// the disabled state on the next rising edge, and the first frame after enable asserts no valid.
+// word is stored as a two's complement code with a one-clock valid. In chop mode every second frame
+// sees -Y and its result is negated, and the code is the floor of the mean of two paired frames.
+// en low returns every register to the disabled state on the next rising edge, and the first frame
+// after enable asserts no valid.
 
 module dahcorr_ctrl (
     input  logic       clk,
     input  logic       en,
     input  logic       range_hi,
+    input  logic       chop,
     input  logic       cmp,
     output logic       rst,
     output logic       shift,
@@ -21,6 +24,7 @@ module dahcorr_ctrl (
     output logic       pre_en,
     output logic       strobe,
     output logic       tail_on,
+    output logic       swap,
     output logic [9:0] dac,
     output logic [9:0] code,
     output logic       valid
@@ -30,12 +34,25 @@ module dahcorr_ctrl (
 
   logic [5:0] phase;
   logic       range_q;
+  logic       chop_q;
   logic       settled;
   logic       trial;
+
+  // The previous frame's result, for chop mode
+  logic signed [10:0] last_result;
+  logic               last_swap;
+  logic               last_range;
+  logic               last_settled;
 
   logic [5:0] next;
   logic [3:0] trial_bit;
   logic [9:0] dac_next;
+
+  logic [9:0]         sar_code;
+  logic signed [10:0] result;
+  logic signed [9:0]  pair_mean;
+  logic               unused_half;
+  logic               paired;
 
   // Next phase
   // tail_on is the registered enable state and also marks a running frame.
@@ -55,12 +72,23 @@ module dahcorr_ctrl (
     end
   end
 
+  // Frame result
+  // A swapped frame saw -Y, so its SAR code is negated, and -(-512) needs an eleventh bit. Two
+  // frames pair only with opposite swap states in the same range, after the settling frame, so
+  // their sum stays within +-1023. Dropping its lowest bit gives the floor of the mean.
+  assign sar_code = {dac_next[9], ~dac_next[8:0]};
+  assign result   = swap ? -{sar_code[9], sar_code} : {sar_code[9], sar_code};
+  assign {pair_mean, unused_half} = last_result + result;
+  assign paired   = chop_q && last_settled && last_swap != swap && last_range == range_q;
+
   // Frame registers
   always_ff @(posedge clk) begin
     if (!en) begin
       tail_on <= 1'b0;
       phase   <= 6'd0;
       range_q <= 1'b0;
+      chop_q  <= 1'b0;
+      swap    <= 1'b0;
       settled <= 1'b0;
       rst     <= 1'b1;
       shift   <= 1'b0;
@@ -74,14 +102,21 @@ module dahcorr_ctrl (
       dac     <= MIDSCALE;
       code    <= 10'd0;
       valid   <= 1'b0;
+      last_result  <= 11'sd0;
+      last_swap    <= 1'b0;
+      last_range   <= 1'b0;
+      last_settled <= 1'b0;
     end else begin
       tail_on <= 1'b1;
       phase   <= next;
 
       // Frame start
       // Only a frame that starts with the tail already on gives a valid code.
+      // swap changes here, while the plates sit at vref and the gates are in reset.
       if (next == 6'd0) begin
         range_q <= range_hi;
+        chop_q  <= chop;
+        swap    <= chop && !swap;
         settled <= tail_on;
       end
 
@@ -98,8 +133,17 @@ module dahcorr_ctrl (
 
       // SAR and result
       dac <= dac_next;
-      if (next == 6'd59) code <= {dac_next[9], ~dac_next[8:0]};
-      valid <= next == 6'd59 && settled;
+      // In chop mode the code is the floor of the mean of two paired results, and it changes
+      // only with valid.
+      if (next == 6'd59) begin
+        if (!chop_q) code <= sar_code;
+        else if (paired) code <= pair_mean;
+        last_result  <= result;
+        last_swap    <= swap;
+        last_range   <= range_q;
+        last_settled <= settled;
+      end
+      valid <= next == 6'd59 && settled && (!chop_q || paired);
     end
   end
 

@@ -131,7 +131,7 @@ vtail tail_out tail 0
 Xcore gxp gxn gyp gyn pxpa pxpb pxna pxnb pypa pypb pyna pynb psh vgc vcas pcas tail out bal
 + avdd 0 gilbert_core
 Xswitch xp xn yp yn vgc vref gxp gxn gyp gyn pxpa pxpb pxna pxnb pypa pypb pyna pynb psh vcas pcas
-+ top out bal @RST@ @SHIFT@ @INPA@ @INPB@ @STEER@ hi avdd 0 gilbert_switch
++ top out bal @RST@ @SHIFT@ @INPA@ @INPB@ 0 @STEER@ hi avdd 0 gilbert_switch
 @TOP@
 "
 }

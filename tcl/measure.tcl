@@ -495,6 +495,28 @@ proc ::dahcorr::read_codes {path} {
     return $frames
 }
 
+proc ::dahcorr::labelled_codes {path labels} {
+    # The frames of a codes file by label, each label once and every one present
+    set found [dict create]
+    foreach frame [read_codes $path] {
+        set label [dict get $frame label]
+        set where "[file tail $path] line [dict get $frame line]"
+        if {$label ni $labels} {
+            return -code error "$where: unknown label $label"
+        }
+        if {[dict exists $found $label]} {
+            return -code error "$where: label $label repeated"
+        }
+        dict set found $label $frame
+    }
+    foreach label $labels {
+        if {![dict exists $found $label]} {
+            return -code error "[file tail $path] has no $label frame"
+        }
+    }
+    return $found
+}
+
 proc ::dahcorr::single_code {path} {
     set frames [read_codes $path]
     if {[llength $frames] != 1} {

@@ -246,14 +246,14 @@ proc ::dahcorr::latch_input_noise {log spectrum} {
 
 proc ::dahcorr::model_stimulus {low_peak high_peak levels} {
     # Low-range full scale of both signs, then X over the high range at Y full scale
-    set lines [list "lo_pos 1 0 $low_peak $low_peak" "lo_neg -1 0 -$low_peak $low_peak"]
+    set lines [list "lo_pos 1 0 0 $low_peak $low_peak" "lo_neg -1 0 0 -$low_peak $low_peak"]
     for {set k 0} {$k < $levels} {incr k} {
         set x [expr {$high_peak * (2.0 * $k / ($levels - 1) - 1.0)}]
         if {abs($x) < 1e-12} {
             set x 0.0
         }
         set sign [expr {$x > 0 ? 1 : ($x < 0 ? -1 : 0)}]
-        lappend lines [format "hi_%d %d 1 %.6f %.6f" $k $sign $x $high_peak]
+        lappend lines [format "hi_%d %d 1 0 %.6f %.6f" $k $sign $x $high_peak]
     }
     return [join $lines \n]\n
 }
@@ -349,6 +349,7 @@ vxn xn_s 0 pwl(0 $low 64.25u $low 64.255u $high)
 vyp yp_s 0 $high
 vyn yn_s 0 $low
 vrange range_s 0 0
+vchop chop_s 0 0
 .control
 save v(dvdd) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 10n 95.5u

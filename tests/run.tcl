@@ -195,6 +195,11 @@ set helpers {
         return [join $fields " "]
     }
 
+    proc lines {args} {
+        # One text of the given lines, each ending in a newline
+        return [join $args \n]\n
+    }
+
     proc set_field {line index value} {
         set fields [regexp -all -inline {\S+} $line]
         return [join [lreplace $fields $index $index $value] " "]

@@ -103,12 +103,12 @@ case divider_steps.both_inputs {
 case model_stimulus.levels {
     set lines [split [string trim [dahcorr::model_stimulus 0.15 0.6 11]] \n]
     expect_equal [llength $lines] 13
-    expect_equal [lindex $lines 0] "lo_pos 1 0 0.15 0.15"
-    expect_equal [lindex $lines 1] "lo_neg -1 0 -0.15 0.15"
-    expect_equal [lindex $lines 2] "hi_0 -1 1 -0.600000 0.600000"
-    expect_equal [lindex $lines 7] "hi_5 0 1 0.000000 0.600000"
-    expect_equal [lindex $lines 9] "hi_7 1 1 0.240000 0.600000"
-    expect_equal [lindex $lines 12] "hi_10 1 1 0.600000 0.600000"
+    expect_equal [lindex $lines 0] "lo_pos 1 0 0 0.15 0.15"
+    expect_equal [lindex $lines 1] "lo_neg -1 0 0 -0.15 0.15"
+    expect_equal [lindex $lines 2] "hi_0 -1 1 0 -0.600000 0.600000"
+    expect_equal [lindex $lines 7] "hi_5 0 1 0 0.000000 0.600000"
+    expect_equal [lindex $lines 9] "hi_7 1 1 0 0.240000 0.600000"
+    expect_equal [lindex $lines 12] "hi_10 1 1 0 0.600000 0.600000"
 }
 
 # read_model_frames

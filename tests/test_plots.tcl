@@ -219,13 +219,13 @@ case plots.model_parameters {
 case plots.transfer_stimulus {
     set lines [split [string trim [plots::transfer_stimulus {0.15 0.6} {0.25 -1} 2]] \n]
     expect_equal [llength $lines] 12
-    expect_equal [lindex $lines 0] "r0_0 -1 0 -0.150000 0.037500"
-    expect_equal [lindex $lines 1] "r0_1 0 0 0.000000 0.037500"
-    expect_equal [lindex $lines 2] "r0_2 1 0 0.150000 0.037500"
-    expect_equal [lindex $lines 3] "r0_0 1 0 -0.150000 -0.150000"
-    expect_equal [lindex $lines 5] "r0_2 -1 0 0.150000 -0.150000"
-    expect_equal [lindex $lines 8] "r1_2 1 1 0.600000 0.150000"
-    expect_equal [lindex $lines 11] "r1_2 -1 1 0.600000 -0.600000"
+    expect_equal [lindex $lines 0] "r0_0 -1 0 0 -0.150000 0.037500"
+    expect_equal [lindex $lines 1] "r0_1 0 0 0 0.000000 0.037500"
+    expect_equal [lindex $lines 2] "r0_2 1 0 0 0.150000 0.037500"
+    expect_equal [lindex $lines 3] "r0_0 1 0 0 -0.150000 -0.150000"
+    expect_equal [lindex $lines 5] "r0_2 -1 0 0 0.150000 -0.150000"
+    expect_equal [lindex $lines 8] "r1_2 1 1 0 0.600000 0.150000"
+    expect_equal [lindex $lines 11] "r1_2 -1 1 0 0.600000 -0.600000"
 }
 
 # netlist

@@ -1,9 +1,5 @@
 # Correlation post script
 
-proc lines {args} {
-    return [join $args \n]\n
-}
-
 case correlation.committed_codes {
     # 117 / 231 and 3 / 231
     expect_figures correlation [list codes.txt [case_file correlation_codes.txt]] [list \

@@ -1,9 +1,5 @@
 # Full-scale post script
 
-proc lines {args} {
-    return [join $args \n]\n
-}
-
 proc clean_trials {} {
     return [trial_lines 1 200.3][trial_lines 2 -150.6]
 }

@@ -1,9 +1,5 @@
 # Over-range post script
 
-proc lines {args} {
-    return [join $args \n]\n
-}
-
 proc frames {first second over after {sign 1}} {
     # Four frames in bench order, the over-range frame of the opposite sign
     return [lines \

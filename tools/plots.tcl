@@ -241,7 +241,7 @@ proc ::plots::noise_curves {freqs density gain window {steps 1}} {
 }
 
 proc ::plots::transfer_stimulus {peaks fractions steps} {
-    # Lines "label sign range x y": X over its range at each Y, low range first
+    # Lines "label sign range chop x y": X over its range at each Y, low range first, chop off
     set lines {}
     foreach peak $peaks range {0 1} {
         foreach fraction $fractions {
@@ -250,7 +250,7 @@ proc ::plots::transfer_stimulus {peaks fractions steps} {
                 set x [format %.6f [expr {$peak * (2.0 * $k / $steps - 1.0)}]]
                 set product [expr {$x * $y}]
                 set sign [expr {$product > 0 ? 1 : ($product < 0 ? -1 : 0)}]
-                lappend lines "r${range}_${k} $sign $range $x $y"
+                lappend lines "r${range}_${k} $sign $range 0 $x $y"
             }
         }
     }

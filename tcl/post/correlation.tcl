@@ -3,21 +3,9 @@
 source [file join [file dirname [file normalize [info script]]] .. measure.tcl]
 
 dahcorr::post correlation {
-    foreach frame [read_codes [data_file codes.txt]] {
-        set label [dict get $frame label]
-        set where "codes.txt line [dict get $frame line]"
-        if {$label ni {dc sin quad}} {
-            error "$where: unknown label $label"
-        }
-        if {[info exists found($label)]} {
-            error "$where: label $label repeated"
-        }
-        set found($label) $frame
-    }
+    set frames [labelled_codes [data_file codes.txt] {dc sin quad}]
     foreach label {dc sin quad} {
-        if {![info exists found($label)]} {
-            error "codes.txt has no $label frame"
-        }
+        set found($label) [dict get $frames $label]
     }
 
     # Signed codes

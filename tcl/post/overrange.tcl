@@ -4,23 +4,11 @@ source [file join [file dirname [file normalize [info script]]] .. measure.tcl]
 
 dahcorr::post overrange {
     set labels {full_first full_second over full_after}
-    foreach frame [read_codes [data_file codes.txt]] {
-        set label [dict get $frame label]
-        set where "codes.txt line [dict get $frame line]"
-        if {$label ni $labels} {
-            error "$where: unknown label $label"
-        }
-        if {[info exists found($label)]} {
-            error "$where: label $label repeated"
-        }
-        if {[dict get $frame sign] == 0} {
-            error "$where: $label frame has sign 0"
-        }
-        set found($label) $frame
-    }
+    set frames [labelled_codes [data_file codes.txt] $labels]
     foreach label $labels {
-        if {![info exists found($label)]} {
-            error "codes.txt has no $label frame"
+        set found($label) [dict get $frames $label]
+        if {[dict get $found($label) sign] == 0} {
+            error "codes.txt line [dict get $found($label) line]: $label frame has sign 0"
         }
         set code($label) [dict get $found($label) code]
         set sign($label) [dict get $found($label) sign]
