@@ -1,8 +1,5 @@
 * dahcorr channel harness: host supplies, references, clock, enable and loads
 
-* The decks run tran with a 10 ns print step and steps of up to 20 ns, which only the
-* quiet stretches of a frame reach; the edges are held by the truncation-error control.
-
 .include ../ip/dahcorr.spice
 .param vgc=0.55 vcm=0.5
 

@@ -11,7 +11,7 @@ vchop chop_s 0 pwl(0 0 64.25u 0 64.255u {dvdd})
 
 .control
 save v(dvdd) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 10n 95.5u 0 20n
+tran 10n 95.5u
 
 * frames 1 and 2, middle of k = 59
 let frame = 1

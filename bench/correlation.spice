@@ -14,7 +14,7 @@ vchop chop_s 0 0
 
 .control
 save v(dvdd) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 10n 127.5u 0 20n
+tran 10n 127.5u
 
 * frames 1 to 3, middle of k = 59
 let frame = 1

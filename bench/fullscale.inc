@@ -19,7 +19,7 @@ rtemp celsius 0 1meg
 save v(celsius) v(xdut.xcell.xcore.dxo) v(xdut.xcell.xcore.sy1) v(xdut.xcell.xcore.sy2)
 save v(avdd) v(dvdd) v(xdut.top) v(xdut.xpre.hold) v(xdut.outp) v(xdut.outn) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 shell date +%s.%N | tee clock_start.txt
-tran 10n 287.5u 0 20n
+tran 10n 287.5u
 shell date +%s.%N | tee clock_end.txt
 
 * Codes are read in the middle of k = 59, the top plate at k = 7.5 and k = 47.9, and

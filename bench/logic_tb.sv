@@ -241,7 +241,7 @@ module logic_tb;
         frame_result = swap_expected ? -frame_code : frame_code;
         frame_paired = chop_sampled && previous_settled && previous_swap != swap_expected
             && previous_range == range_sampled;
-        if (!chop_sampled) expected_code = frame_code;
+        if (!first && !chop_sampled) expected_code = frame_code;
         else if (frame_paired) expected_code = floor_half(previous_result + frame_result);
         expected_valid = !first && (!chop_sampled || frame_paired);
 
@@ -290,19 +290,20 @@ module logic_tb;
       check_bit("tie", model.ctrl.tie, k >= 61 || k <= 6);
       check_bit("pull", model.ctrl.pull, k == 60);
       check_bit("steer", model.ctrl.steer, k >= 8 && k <= 47);
-      check_bit("pre_en", model.ctrl.pre_en, k >= 48 && k <= 59);
+      check_bit("pre_en", model.ctrl.pre_en, !first && k >= 48 && k <= 59);
       check_bit("strobe", model.ctrl.strobe, 1'b0);
       check_bit("tail_on", model.ctrl.tail_on, 1'b1);
       check_bit("swap", model.ctrl.swap, swap_expected);
       check_bit("valid", valid, expected_valid);
 
-      // Trial k raises bit 58 - k over the decided bits, and k = 59 holds the whole word
+      // Trial k raises bit 58 - k over the decided bits, and k = 59 holds the whole word.
+      // The settling frame runs no trials.
       dac_expected = MIDSCALE;
-      if (k >= 49 && k <= 58) begin
+      if (!first && k >= 49 && k <= 58) begin
         bit_index = 58 - k;
         dac_expected = word;
         dac_expected[bit_index] = 1'b1;
-      end else if (k == 59) begin
+      end else if (!first && k == 59) begin
         dac_expected = word;
       end
       check_word("dac", model.ctrl.dac, dac_expected);
@@ -312,7 +313,9 @@ module logic_tb;
         fail($sformatf("code is %0d, expected %0d from the DAC words", $signed(code),
                        expected_code));
 
-      if (k == 59) check_frame();
+      if (k == 59 && first && strobes != 0)
+        fail($sformatf("%0d strobes in the settling frame, expected none", strobes));
+      if (k == 59 && !first) check_frame();
     end
   end
 
@@ -320,8 +323,8 @@ module logic_tb;
   always @(negedge clk) begin
     #100;
     if (started) begin
-      check_bit("strobe", model.ctrl.strobe, enabled && k >= 49 && k <= 58);
-      if (enabled && k >= 49 && k <= 58) word[58 - k] = ~model.cmp;
+      check_bit("strobe", model.ctrl.strobe, enabled && !first && k >= 49 && k <= 58);
+      if (enabled && !first && k >= 49 && k <= 58) word[58 - k] = ~model.cmp;
     end
   end
 
@@ -571,7 +574,8 @@ module logic_tb;
     return cut(index) || plan_event[index] == DROP_END;
   endfunction
 
-  // Frame codes, valid pulses and chopped codes that the schedule must give
+  // Frame codes, valid pulses and chopped codes that the schedule must give; a settling frame
+  // converts nothing
   task automatic count_expected(output int codes, output int pulses, output int chopped);
     bit settling, swapped, before_settled, before_swap, before_range, paired;
 
@@ -590,7 +594,7 @@ module logic_tb;
       end
       swapped = plan_chop[index] != 0 && !swapped;
       if (!cut(index)) begin
-        codes++;
+        if (!settling) codes++;
         paired = before_settled && before_swap != swapped
             && before_range == (plan_range[index] != 0);
         if (!settling && (plan_chop[index] == 0 || paired)) begin

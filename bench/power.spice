@@ -15,7 +15,7 @@ rbias_value bias_value 0 1meg
 
 .control
 save v(avdd) v(vref) v(vgc) v(bias_value) i(vavdd) i(vref_src) i(vgc_src) v(valid)
-tran 10n 97.25u 0 20n
+tran 10n 97.25u
 
 * frames 1 and 2, after the settling frame
 let from = 1.25e-6 + 32e-6

@@ -2,7 +2,7 @@
 
 .control
 save v(dvdd) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 10n 63.5u 0 20n
+tran 10n 63.5u
 
 let t_code = 1.25e-6 + 32e-6 + 29.75e-6
 meas tran supply find v(dvdd) at=$&t_code

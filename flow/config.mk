@@ -17,7 +17,7 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
-# Floorplan: about 480 cells (483 from Yosys) on 30% of the core, which routes cleanly
+# Floorplan: about 480 cells (477 from Yosys) on 30% of the core, which routes cleanly
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 

@@ -5,8 +5,8 @@
 // During the ten trials the DAC word is built sign bit first from the comparator, and the finished
 // word is stored as a two's complement code with a one-clock valid. In chop mode every second frame
 // sees -Y and its result is negated, and the code is the floor of the mean of two paired frames.
-// en low returns every register to the disabled state on the next rising edge, and the first frame
-// after enable asserts no valid.
+// en low returns every register to the disabled state on the next rising edge. The first frame
+// after enable only settles the bias: it runs no trials and changes neither code nor valid.
 
 module dahcorr_ctrl (
     input  logic       clk,
@@ -65,7 +65,7 @@ module dahcorr_ctrl (
 
   always_comb begin
     dac_next = MIDSCALE;
-    if (next >= 6'd50 && next <= 6'd59) begin
+    if (settled && next >= 6'd50 && next <= 6'd59) begin
       dac_next = dac;
       dac_next[trial_bit] = ~cmp;
       if (trial_bit != 4'd0) dac_next[trial_bit-4'd1] = 1'b1;
@@ -128,15 +128,15 @@ module dahcorr_ctrl (
       tie    <= next >= 6'd61 || next <= 6'd6;
       pull   <= next == 6'd60;
       steer  <= next >= 6'd8 && next <= 6'd47;
-      pre_en <= next >= 6'd48 && next <= 6'd59;
-      trial  <= next >= 6'd49 && next <= 6'd58;
+      pre_en <= settled && next >= 6'd48 && next <= 6'd59;
+      trial  <= settled && next >= 6'd49 && next <= 6'd58;
 
       // SAR and result
       dac <= dac_next;
-      // In chop mode the code is the floor of the mean of two paired results, and it changes
-      // only with valid.
+      // In chop mode the code is the floor of the mean of two paired results. In both modes
+      // it changes only with valid.
       if (next == 6'd59) begin
-        if (!chop_q) code <= sar_code;
+        if (settled && !chop_q) code <= sar_code;
         else if (paired) code <= pair_mean;
         last_result  <= result;
         last_swap    <= swap;

@@ -352,7 +352,7 @@ vrange range_s 0 0
 vchop chop_s 0 0
 .control
 save v(dvdd) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 10n 95.5u 0 20n
+tran 10n 95.5u
 "
     foreach {label sign time} {lo_pos 1 63.0u lo_neg -1 95.0u} {
         append text "meas tran supply find v(dvdd) at=$time

@@ -168,6 +168,15 @@ set helpers {
         }
     }
 
+    proc expect_codes {name text expected} {
+        # A post script that reads codes.txt; expected: figure and value pairs, each exact
+        set triples {}
+        foreach {figure value} $expected {
+            lappend triples $figure $value 0
+        }
+        expect_figures $name [list codes.txt $text] $triples
+    }
+
     proc expect_failure {name files {pattern *} {set_dir 1}} {
         set result [run_post $name $files $set_dir]
         if {[dict get $result status] == 0} {
@@ -203,6 +212,12 @@ set helpers {
     proc set_field {line index value} {
         set fields [regexp -all -inline {\S+} $line]
         return [join [lreplace $fields $index $index $value] " "]
+    }
+
+    proc edited_lines {text index field value} {
+        # The text with one field of its line index replaced
+        set all [split [string trim $text] \n]
+        return [lines {*}[lreplace $all $index $index [set_field [lindex $all $index] $field $value]]]
     }
 
     proc trial_lines {frame first {errors {}} {gain 5.0}} {

@@ -83,3 +83,11 @@ With the new latch the whole conversion still came to 486 uV at fast_hot (noise 
 ## Full-scale crossing stopped at slow_bcs
 
 The full-scale crossing run at ss, 1.08 V, 0 C with best-case passives (commit a1de244) stopped in ngspice with "timestep too small" at 157.5 us, 7 ns into a latch decision, with the latch's regenerating nodes about 20 mV above avdd from the strobe's edge and its pair still integrating. The first latch integrates for picoseconds and went through the same decision in the same deck. The present latch converted all eight frames when the deck's print step, and so ngspice's largest step, was 9 or 11 ns in place of 10 ns, with every row met (doc/crossings.md), so we take the stop as the simulator's and not the circuit's. It is not mended, and it stands on the pending list.
+
+## Chopped residue twice the plan's figure
+
+With the X pairs at 24/2 um, the chopped code with X at zero and Y at the low-range peak read -11 to 9 LSB over the 8 mismatch samples at tt, a sigma of 6.5 LSB, so its mean and 3 sigma came to 20.1 LSB against 12 (`signoff sim` of the chop_offset bench at tt, extracted core). The plan had put this residue at about 2.8 LSB sigma. What a chopped pair keeps is the sum of the two X pairs' offsets times tanh(ay). Each X device had 0.56 mV of threshold sigma at its floating gate, which through a C1/CT of 0.2 acts as 2.8 mV at X, and with tanh(ay) at 0.55 that is about 5.7 LSB sigma, twice the plan's figure. The same bench on the schematic with the X devices at 48/4 um gave each sample's residue about halved (0, -1, -1, -2, -2, 3, 3, 0 LSB against 0, -1, -1, -3, -4, 6, 6, 0 LSB at 24/2 um), which confirmed the cause. The drawn X pairs are now 48/4 um, the same W/L, so VGS and the headroom stay, with two C2 units fewer on each X gate to hold C1/CT near 0.2. On the extracted core the chopped code reads -4 to 3 LSB, a sigma of 2.4 LSB, and the row is met (`signoff sim` of chop_offset at tt on the work of commit a7b3d0c).
+
+## Faster channel decks stopped in ngspice
+
+With the chop benches the channel's frames in CI grew by about a third, and two ways to make each frame cheaper were tried on the channel decks. Both cost robustness and were dropped, so the decks keep ngspice's time-step control with a 10 ns print step. The CI time was cut instead by moving the zero-input frame into the over-range bench and by running no trials in the settling frame, whose result is never used, which cut the frame bench at tt from 111 to 84 s with the same code. First, `set xtrtol=7` in place of the trtol of 1 that ngspice sets for any circuit with an XSPICE device, which cut a frame's wall time by about 30% and left the code of the frame bench at tt unchanged, stopped with "timestep too small" at a latch decision in 2 of the 8 chop_offset samples at tt (`signoff sim` on the work of commit a7b3d0c). Second, a largest step of 20 ns in place of 10 ns cut a frame by 12% (98 s against 111 s for the frame bench at tt, alone on the machine) and gave the same codes in the chop_offset samples and the tt sequence of zero, over-range and chopped frames, but in the whole CI run of commit 3283931 the model bench's transistor frames at slow_cold stopped with "timestep too small" in the settling frame's trials, at node ib.
