@@ -63,15 +63,12 @@ vcas_hold vcas 0 $vcas
     # Gate dividers of both ranges and the window capacitance
     # The preamp is left off the top plate here. Its input adds a few tens of fF to 25 pF, and
     # its floating hold and tail leave the operating point to a transient ramp at slow_cold.
-    set held [string map [list @RST@ 0 @SHIFT@ hi @INPA@ hi @INPB@ inpb @STEER@ hi @TOP@ "
+    set held [held_cell $circuit $levels "
 Xdac top bal vref 0 0 hi 0 0 0 0 0 0 0 0 0 avdd 0 cdac
 cwire top 0 100f
 rdc top top_dc 1g noisy=0
 vdc top_dc 0 $vbal
-iac 0 top dc 0 ac 0"] $circuit]
-    foreach gate {gxp gxn gyp gyn vcas} {
-        append held "vhold_$gate hold_$gate 0 [set $gate]\nrhold_$gate hold_$gate $gate 10g noisy=0\n"
-    }
+iac 0 top dc 0 ac 0" inpb]
     append held "
 vinpb inpb 0 {dvdd}
 .control

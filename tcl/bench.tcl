@@ -165,12 +165,13 @@ meas tran vbal find v(bal) at=4.9u
     return $levels
 }
 
-proc ::dahcorr::held_cell {circuit holds top} {
+proc ::dahcorr::held_cell {circuit holds top {inpb hi}} {
     # The cell in the window state with its floating gates and cascode bias held at the given
-    # levels, and the lines of top in place of @TOP@. A 1e12 H inductor holds each node at its
-    # level exactly, where a few pA of leakage through the noiseless 10 Gohm resistor alone
-    # would leave it tens of mV away, and above a few mHz the resistor is the hold.
-    set text [string map [list @RST@ 0 @SHIFT@ hi @INPA@ hi @INPB@ hi @STEER@ hi @TOP@ $top] \
+    # levels, the lines of top in place of @TOP@ and the low-range switch on inpb. A 1e12 H
+    # inductor holds each node at its level exactly, where a few pA of leakage through the
+    # noiseless 10 Gohm resistor alone would leave it tens of mV away, and above a few mHz the
+    # resistor is the hold.
+    set text [string map [list @RST@ 0 @SHIFT@ hi @INPA@ hi @INPB@ $inpb @STEER@ hi @TOP@ $top] \
         $circuit]
     foreach gate {gxp gxn gyp gyn vcas} {
         if {![dict exists $holds $gate]} {

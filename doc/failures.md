@@ -91,3 +91,7 @@ With the X pairs at 24/2 um, the chopped code with X at zero and Y at the low-ra
 ## Faster channel decks stopped in ngspice
 
 With the chop benches the channel's frames in CI grew by about a third, and two ways to make each frame cheaper were tried on the channel decks. Both cost robustness and were dropped, so the decks keep ngspice's time-step control with a 10 ns print step. The CI time was cut instead by moving the zero-input frame into the over-range bench and by running no trials in the settling frame, whose result is never used, which cut the frame bench at tt from 111 to 84 s with the same code. First, `set xtrtol=7` in place of the trtol of 1 that ngspice sets for any circuit with an XSPICE device, which cut a frame's wall time by about 30% and left the code of the frame bench at tt unchanged, stopped with "timestep too small" at a latch decision in 2 of the 8 chop_offset samples at tt (`signoff sim` on the work of commit a7b3d0c). Second, a largest step of 20 ns in place of 10 ns cut a frame by 12% (98 s against 111 s for the frame bench at tt, alone on the machine) and gave the same codes in the chop_offset samples and the tt sequence of zero, over-range and chopped frames, but in the whole CI run of commit 3283931 the model bench's transistor frames at slow_cold stopped with "timestep too small" in the settling frame's trials, at node ib.
+
+## Model 9% below the transistors at fast_hot
+
+After the X pairs grew to 48/4 um, the model's low-range full-scale code at fast_hot was 230 LSB against 252 and -253 LSB on the transistors, 9.1% apart against the 5% of the model row (whole CI run of commit c04a57b; it was met at tt and slow_cold). The model bench measured C1/CT of the X gates in the low range as 0.182 at fast_hot, where the core's own row reads 0.203. Its divider deck held the floating gates at their window levels through noiseless 10 GOhm resistors alone, which the noise bench had given up for the same reason: a few pA of leakage at 70 C moved the gates off their levels, and the four times larger X gates, whose capacitance is much of CT, then gave another divider. The divider deck now holds the gates as the noise bench does, with a 1e12 H inductor beside each resistor, and reads 0.2031 at fast_hot, with the model at 253 LSB, 0.40% from the transistors (`signoff sim` of the model bench at each corner on the work after commit c04a57b; tt and slow_cold moved by less than 0.001 in C1/CT).
