@@ -198,8 +198,8 @@ Review of the finished channel and of the noise plan
 
 The finished channel was run whole on a clean clone and at cases it had not
 been tuned on, and read as a netlist, which gave cases T1 to T5. The plan's
-noise budget and the levers for it were then read by hand, which gave P1 and
-P2.
+noise budget and the levers for it, and its chop mode, were then read by hand,
+which gave P1 to P5.
 
 .. list-table::
    :header-rows: 1
@@ -303,3 +303,48 @@ P2.
        the frames' own DAC steps.
      - Own rows ``settle_top`` and ``settle_preamp`` (each at most 0.5 LSB)
        at every corner.
+   * - P3
+     - With both inputs at zero a swapped frame is the same circuit state as
+       a normal one, so a chopped pair reads zero whatever the swap does and
+       a chopped offset row there cannot fail.
+     - serious
+     - The chopped residue is measured with X at zero and Y at the low-range
+       peak under mismatch, where the sum of the two X pairs' offsets times
+       tanh(ay) follows Y and stays. The swap switches' injection is measured
+       with X at the peak and Y at zero, where any charge that the swap moves
+       onto a Y gate shows as a code. The first measurement of the residue
+       read twice the plan's figure, and the X pairs grew from 24/2 to 48/4 um
+       (``doc/failures.md``).
+     - Own rows ``chop_offset`` (8 mismatch samples at tt, mean and 3 sigma
+       within 12 LSB) and ``chop_injection`` (within 1 LSB at every corner),
+       with ``chop_full_scale_min``, ``chop_full_scale_max`` and ``chop_sum``
+       on the chopped pairs at ++ and +-.
+   * - P4
+     - A range change inside a chopped pair: a high-range frame giving 14 and
+       a low-range swapped frame giving 197 were paired, and valid came with
+       106.
+     - serious
+     - Two frames pair only with opposite swap states, the same sampled range
+       and chop mode in both (or the normal frame just before chop rose), and
+       never with the settling frame. A range change, en falling and chop
+       falling start the pairing again, and valid is high only for a paired
+       frame.
+     - ``logic_bench``: the Icarus bench keeps its own record of the previous
+       frame and checks valid and code at every frame of chop rising, held and
+       falling, chop changing every frame, en falling mid-pair and a range
+       change mid-pair. The planted fault
+       ``tests/faults/chop_pair_across_range.patch`` pairs across a range
+       change and fails it.
+   * - P5
+     - The SAR is a floor quantizer, so the normal and the negated swapped
+       result of one input differ by one step and their sum is odd almost
+       everywhere. A mean rounded to even leaves the odd codes half as wide or
+       missing.
+     - moderate
+     - The code is the floor of the mean, the sum of the two 11-bit results
+       shifted right by one, which for a constant input is the floor of the
+       window result, the plain code.
+     - ``logic_bench``: 128 levels of two frames in both ranges and both
+       signs of the product, placed so that odd and even codes and codes
+       0.04 LSB from a step occur, against that closed form; the extremes
+       (-512 negated to +512, pairs giving 511 and -512).

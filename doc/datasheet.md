@@ -7,16 +7,15 @@ There is no amplifier in a feedback loop and no self-biased block. Every bias co
 ## Block diagram
 
 ```
- xp,xn ─[C1a|C1b range sw]─┐                         ┌──────────── cdac ───────────┐
- yp,yn ─[C1a|C1b range sw]─┤ gilbert                 │ 512..1 Cu + dummy, bottom    │
- vgc   ─[reset sw, C2]─────┤ 3 FG pairs, cascodes,   ├─ out ─► top plate ◄─ d[9:0]  │
- vref  ─[input plates]─────┤ vcas lift, PMOS mirror  │ top ← vref, then ← bal       │
-                           │ steer: out ↔ bal        │                              │
-                           └──────┬─────────── bal ──┴──────────────┬──────────────┘
- ibias ─► tail (cascoded 1:1) ────┘                 top, hold(bal) ─► preamp ─► latch
- clk,en,range ─► ctrl (SystemVerilog SAR and frame timing) ─► switches, d[9:0], code[9:0], valid
+ xp,xn ─[C1a|C1b range sw]────────┐                         ┌──────────── cdac ───────────┐
+ yp,yn ─[C1a|C1b range sw, swap]──┤ gilbert                 │ 512..1 Cu + dummy, bottom    │
+ vgc   ─[reset sw, C2]────────────┤ 3 FG pairs, cascodes,   ├─ out ─► top plate ◄─ d[9:0]  │
+ vref  ─[input plates, lift]──────┤ vcas lift, PMOS mirror  │ top ← vref, then ← bal       │
+                                  │ steer: out ↔ bal        │                              │
+                                  └──────┬─────────── bal ──┴──────────────┬──────────────┘
+ ibias ─► tail (cascoded 1:1) ───────────┘                top, hold(bal) ─► preamp ─► latch
+ clk,en,range,chop ─► ctrl (SystemVerilog SAR, frame timing, chop pairing) ─► switches, code, valid
 ```
-
 | Block | Function |
 |---|---|
 | Gilbert cell | The Y pair drives two cross-coupled X pairs, each floating gate fed through a capacitor divider (C1/CT 0.20 on X and 0.28 on Y in the low range, a quarter of that in the high range). NMOS cascodes on the X drains, their gate lifted 0.22 V from vref in each frame, PMOS mirror load, steering of the output between the top plate and bal, break before make. The matching-critical core is drawn. |
@@ -24,7 +23,8 @@ There is no amplifier in a feedback loop and no self-biased block. Every bias co
 | CDAC | Ten binary groups of a 3.3 um cap_cmim unit (about 16 fF) and a dummy, bottom plates switched between vref and avss |
 | Preamplifier | NMOS pair on rhigh loads, gain 4 to 8, 87 fF on each output, powered only during the trials, against a 4 pF hold sampled from bal |
 | Latch | StrongARM latch with a current-limited clocked tail and 24 fF on each drain, and an SR output latch, fired by the trial strobe |
-| Control | Frame counter, phase decode, SAR register, code and valid (rtl/dahcorr_ctrl.sv), on dvdd |
+| Y swap | A second switch on each Y input plate to the opposite pin, selected by swap in chop mode, driven from avdd like the others |
+| Control | Frame counter, phase decode, SAR register, chop pairing, code and valid (rtl/dahcorr_ctrl.sv), on dvdd |
 
 ## Ports
 
@@ -40,8 +40,9 @@ There is no amplifier in a feedback loop and no self-biased block. Every bias co
 | clk | digital in | 2 MHz, 50% duty |
 | en | digital in | Enable. Low clears the control logic on the next clock edge, holds every switch in reset and turns the tail and preamplifier off. It must be low for at least one clock after power-up. |
 | range | digital in | 0 for ±150 mV, 1 for ±600 mV, sampled at clock 0 of a frame |
-| code[9:0] | digital out | Two's complement, positive when X·Y > 0, updated at clock 59 |
-| valid | digital out | High for clock 59 of each enabled frame, except the first frame after en rises |
+| chop | digital in | 0 for single frames, 1 for Y chopped across frame pairs, sampled at clock 0 of a frame |
+| code[9:0] | digital out | Two's complement, positive when X·Y > 0, updated at clock 59 together with valid |
+| valid | digital out | High for clock 59 of each enabled frame, except the first frame after en rises, and in chop mode except a frame that does not pair |
 
 ## Frame timing
 
@@ -49,17 +50,39 @@ Clock k counts 0 to 63, and every control change happens on a rising edge. The w
 
 | k | State |
 |---|---|
-| 0 to 3 | Reset. Floating gates at vgc, input plates at vref, output, top plate and hold tied to bal, DAC at midscale. range and en are sampled at k = 0. |
-| 4 to 6 | Reset switches open (4), Y gates shifted down and the cascode gate lifted (5), input plates moved to the pins (6) |
+| 0 to 3 | Reset. Floating gates at vgc, input plates at vref, output, top plate and hold tied to bal, DAC at midscale. range, chop and en are sampled at k = 0, and swap takes its value for the frame. |
+| 4 to 6 | Reset switches open (4), Y gates shifted down and the cascode gate lifted (5), input plates moved to the pins (6), the Y plates to the opposite pins in a swapped frame |
 | 7 | Top plate and hold released from bal |
 | 8 to 47 | Window: the output is steered to the top plate |
-| 48 | Output back to bal, break before make, preamplifier on |
-| 49 to 58 | Ten trials, sign bit first. The DAC moves on the rising edge and the latch fires on the falling edge. |
-| 59 | Code and valid updated, preamplifier off |
+| 48 | Output back to bal, break before make, preamplifier on, except in the settling frame |
+| 49 to 58 | Ten trials, sign bit first. The DAC moves on the rising edge and the latch fires on the falling edge. The settling frame runs none and keeps the DAC at midscale. |
+| 59 | Code and valid updated, except in the settling frame, preamplifier off |
 | 60 | DAC to midscale, top plate and hold pulled to vref |
 | 61 to 63 | Top plate and hold tied to bal again |
 
-code holds its value until clock 59 of the next frame, so the host may read it on the edge that ends clock 59 or on any later one before then. The first frame after en rises only settles the bias and gives no valid.
+code holds its value until clock 59 of the next frame, so the host may read it on the edge that ends clock 59 or on any later one before then. The first frame after en rises only settles the bias: it runs the reset and the window but no trials, keeps the preamplifier off, and changes neither code nor valid.
+
+## Chop mode
+
+With chop high the Y input plates go to the opposite pins in every second frame (swap), and the logic negates that frame's SAR result r, so every offset that does not follow Y changes sign from frame to frame. The code of a chopped frame is floor((r(previous) + r(this)) / 2). Two frames pair only when the previous one was converted in chop mode or was the normal frame just before chop rose, with the opposite swap state, in the same sampled range, and was not the settling frame; valid is high only for a frame that pairs, and code changes only with valid. A range change, en falling and chop falling start the pairing again. With chop raised after frame n:
+
+| Frame | chop at k = 0 | swap | valid | code at k = 59 |
+|---|---|---|---|---|
+| n | 0 | 0 | 1 | r(n) |
+| n+1 | 1 | 1 | 1 | floor((r(n) + r(n+1)) / 2) |
+| n+2 | 1 | 0 | 1 | floor((r(n+1) + r(n+2)) / 2) |
+| n+3, range changed | 1 | 1 | 0 | held |
+| n+4 | 1 | 0 | 1 | floor((r(n+3) + r(n+4)) / 2) |
+| n+5, chop fallen | 0 | 0 | 1 | r(n+5) |
+
+A chopped code comes every 32 us, as a single one does, but it is the mean of two windows 32 us apart, so it stands for the input about 16 us earlier, and after a step of the input one code mixes the old and the new input. With chop high from en rising the first code comes in the third frame. The mean halves the white noise power and suppresses the mirror's flicker noise at low frequencies. What follows Y stays: the sum of the two X pairs' offsets times tanh(ay), the X gates' reset-injection mismatch and the X divider mismatch times the input common mode less vref.
+
+| X at zero, Y at the low-range peak, 8 mismatch samples at tt | Mean | Sigma | Mean ± 3 sigma | Unit | Source |
+|---|---|---|---|---|---|
+| Single frame | -1.4 | 6.4 | -20.6 to 17.9 | LSB | transistors |
+| Chopped pair | 0.0 | 2.4 | -7.2 to 7.2 | LSB | transistors |
+
+The same 8 samples (bench chop_offset in the CI run named under Electrical characteristics) give both lines: a settling frame, a normal frame and a swapped frame each. With both inputs at zero a chopped pair reads zero whatever the circuit does, so the chopped offset is measured with Y at the peak, where the X pairs' summed offset stays. With the inputs at zero the single frame's offset over 30 samples has a mean of 1.9 LSB and a sigma of 9.5 LSB. On transistors the pairs were formed as chop rose after a normal frame, and once with chop held across a change of the inputs; the other sequences are checked on the RTL by the logic bench.
 
 ## Transfer
 
@@ -71,40 +94,45 @@ for each input, with IT the tail current and V the differential input. The curre
 
 ## Electrical characteristics
 
-Every figure below is from the whole run `signoff run -j 4 signoff/dahcorr.toml` of commit ab805cc. Three kinds of source appear. "Transistors" means ngspice with the kit's models, the Gilbert core from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads; the control logic runs from its SystemVerilog source under d_cosim. "Model" means the real-number model of model/dahcorr_model.sv, with parameters from block benches at the same corner. "Logic" means Icarus on the RTL, or the routed netlist from the OpenROAD flow. The corners are tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, worst-case passives) and fast_hot (ff, 1.32 V, 70 C, best-case passives).
+Every figure below is from `.ci/run` on a clean clone of commit c7dfc7b, which ran `signoff run` on signoff/dahcorr.toml and signoff/gilbert_core.toml and ended SIGNOFF PASS for both. Three kinds of source appear. "Transistors" means ngspice with the kit's models, the Gilbert core from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads; the control logic runs from its SystemVerilog source under d_cosim. "Model" means the real-number model of model/dahcorr_model.sv, with parameters from block benches at the same corner. "Logic" means Icarus on the RTL, or the routed netlist from the OpenROAD flow. The corners are tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, worst-case passives) and fast_hot (ff, 1.32 V, 70 C, best-case passives).
 
 | Parameter | Conditions | tt | slow_cold | fast_hot | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Full-scale code, least signed | Both inputs at range peak, 4 sign pairs, both ranges | 278 | 291 | 245 | at least 120 | LSB | transistors |
-| Full-scale code, greatest signed | Same frames | 280 | 298 | 247 | at most 420 | LSB | transistors |
-| Nonlinearity | X at 11 levels, low range, Y at peak, of full scale | 1.92 | 2.24 | 1.85 | at most 3 | % | transistors |
-| Noise at X | Low range, X zero, Y at peak, cell over the window plus X gate reset (estimate) | 247 | 216 | 326 | at most 400 | uV rms | transistors |
-| Noise of a whole conversion at X | Same input, every term of the next table except quantization (estimate) | 278 | 235 | 389 | at most 400 own | uV rms | transistors |
-| Offset, mean and 3 sigma | Inputs at zero, 30 mismatch samples | -31.4 to 30.9 | | | ±60 | LSB | transistors |
-| Code at zero input | No mismatch | 1 | 3 | 0 | ±5 own | LSB | transistors |
-| Analog power | 31.25 kS/s, average of two frames | 2.179 | | | at most 2.5 | uW | transistors |
-| In-phase sines over DC full scale | 50 kHz at range peak | 0.525 | 0.534 | 0.524 | 0.42 to 0.58 | | transistors |
-| Quadrature sines over DC full scale | 50 kHz, 90 degrees | 0.004 | | | at most 0.05 | | transistors |
-| Repeat of same-sign frames | Two full-scale frames in a row | 2 | 1 | 1 | at most 4 own | LSB | transistors |
-| Over-range margin | X at twice the low-range peak, beyond the in-range full scale | 193 | 183 | 188 | at least 0 own | LSB | transistors |
+| Full-scale code, least signed | Both inputs at range peak, 4 sign pairs, both ranges | 286 | 301 | 251 | at least 120 | LSB | transistors |
+| Full-scale code, greatest signed | Same frames | 288 | 308 | 253 | at most 420 | LSB | transistors |
+| Nonlinearity | X at 11 levels, low range, Y at peak, of full scale | 2.05 | 2.41 | 1.95 | at most 3 | % | transistors |
+| Noise at X | Low range, X zero, Y at peak, cell over the window plus X gate reset (estimate) | 241 | 207 | 314 | at most 400 | uV rms | transistors |
+| Noise of a whole conversion at X | Same input, every term of the next table except quantization (estimate) | 270 | 226 | 375 | at most 400 own | uV rms | transistors |
+| Offset, mean and 3 sigma | Inputs at zero, 30 mismatch samples | -26.6 to 30.4 | | | ±60 | LSB | transistors |
+| Code at zero input | No mismatch | 1 | 3 | 1 | ±5 own | LSB | transistors |
+| Chopped offset, mean and 3 sigma | X at zero, Y at the low-range peak, 8 mismatch samples | -7.2 to 7.2 | | | ±12 own | LSB | transistors |
+| Chopped code, swap injection | X at the low-range peak, Y at zero | 0 | 0 | 0 | ±1 own | LSB | transistors |
+| Chopped full-scale code, least | ++ and +- at the low-range peak, with the product's sign | 287 | 304 | 252 | at least 120 own | LSB | transistors |
+| Chopped full-scale code, greatest | Same pairs | 287 | 305 | 252 | at most 420 own | LSB | transistors |
+| Sum of the chopped codes at ++ and +- | Same pairs | 0 | -1 | 0 | ±2 own | LSB | transistors |
+| Analog power | 31.25 kS/s, average of two frames | 2.181 | | | at most 2.5 | uW | transistors |
+| In-phase sines over DC full scale | 50 kHz at range peak | 0.528 | 0.536 | 0.524 | 0.42 to 0.58 | | transistors |
+| Quadrature sines over DC full scale | 50 kHz, 90 degrees | 0.003 | | | at most 0.05 | | transistors |
+| Repeat of same-sign frames | Two full-scale frames in a row | 1 | 1 | 1 | at most 4 own | LSB | transistors |
+| Over-range margin | X at twice the low-range peak, beyond the in-range full scale | 195 | 183 | 190 | at least 0 own | LSB | transistors |
 | Recovery after over-range | Full scale after an over-range frame against after an in-range one | 0 | 0 | 0 | at most 4 own | LSB | transistors |
-| Integrator time constant | Top-plate capacitance times output resistance, X zero, Y at peak | 869 | 937 | 695 | at least 100 own | us | transistors |
-| Headroom of M4, M6 and M8 | End of each full-scale window | 5.68 | 5.59 | 4.32 | at least 4 own | UT | transistors |
+| Integrator time constant | Top-plate capacitance times output resistance, X zero, Y at peak | 959 | 1043 | 750 | at least 100 own | us | transistors |
+| Headroom of M4, M6 and M8 | End of each full-scale window | 5.06 | 4.67 | 4.25 | at least 4 own | UT | transistors |
 | Top plate settling | At each of 80 strobes, from its level before the next DAC move | 0.007 | 0.066 | 0.023 | at most 0.5 own | LSB | transistors |
-| Preamplifier settling | At each small-signal strobe, at its input | 0.007 | 0.120 | 0.027 | at most 0.5 own | LSB | transistors |
-| Floating-gate reset | Gates started 0.2 V from vgc, at the end of reset | 0.00 | 0.30 | 0.00 | at most 1 own | mV | transistors |
-| Model against transistors | Low-range full scale, both signs, worst | 1.08 | 2.01 | 0.41 | at most 5 | % | model and transistors |
-| High-range nonlinearity | X at 11 levels, Y at peak | 1.92 | 2.31 | 1.53 | at most 3 (stretch) | % | model |
-| Logic bench | Frame, codes, valid, enable and range checks | 0 | | | 0 | failed checks | logic |
+| Preamplifier settling | At each small-signal strobe, at its input | 0.009 | 0.127 | 0.023 | at most 0.5 own | LSB | transistors |
+| Floating-gate reset | Gates started 0.2 V from vgc, at the end of reset | 0.00 | 0.51 | 0.00 | at most 1 own | mV | transistors |
+| Model against transistors | Low-range full scale, both signs, worst | 0.70 | 1.95 | 0.40 | at most 5 | % | model and transistors |
+| High-range nonlinearity | X at 11 levels, Y at peak | 2.05 | 2.48 | 1.60 | at most 3 (stretch) | % | model |
+| Logic bench | Frame, codes, valid, enable, range and chop checks | 0 | | | 0 | failed checks | logic |
 | Reset from unknown registers | en low for one clock | 0 | | | 0 | unknown outputs | logic |
 | Routing | After detailed routing | 0 | | | 0 | violations | logic |
-| Setup slack | Worst of slow and fast Liberty corners, 5% derate | 49.27 | | | at least 0 | ns | logic |
-| Hold slack | Same corners and derate | 0.094 | | | at least 0 | ns | logic |
-| Control logic power | Typical Liberty, estimated activity | 6.62 | | | reported | uW | logic |
+| Setup slack | Worst of slow and fast Liberty corners, 5% derate | 49.10 | | | at least 0 | ns | logic |
+| Hold slack | Same corners and derate | 0.098 | | | at least 0 | ns | logic |
+| Control logic power | Typical Liberty, estimated activity | 10.42 | | | reported | uW | logic |
 
-"own" marks a row of the project's own beside the specification's. The offset samples have a mean of -0.2 LSB and a sigma of 10.4 LSB. The analog power is the average power that each host source delivers over two frames: avdd 1.563 uW, vgc 0.016 uW and the 500 nA bias at avdd 0.600 uW. A source that sinks on average counts as zero and never as a credit, and vref sinks 69 nA on average at tt, because the top plate and hold are pulled down to it in every frame. The control logic's power is on dvdd, from OpenSTA with the typical Liberty on the routed netlist and an activity of 0.1 on every net (0.5 on cmp), which is above the register toggles of a frame. Its hold slack is small because the routed wiring differs from the estimate under which the flow repaired hold.
+"own" marks a row of the project's own beside the specification's. The offset samples have a mean of 1.9 LSB and a sigma of 9.5 LSB. The analog power is the average power that each host source delivers over two frames: avdd 1.566 uW, vgc 0.016 uW and the 500 nA bias at avdd 0.600 uW. A source that sinks on average counts as zero and never as a credit, and vref sinks on average, because the top plate and hold are pulled down to it in every frame. The control logic's power is on dvdd, from OpenSTA with the typical Liberty on the routed netlist and an activity of 0.1 on every net (0.5 on cmp), which is above the register toggles of a frame; with the chop pairing's 16 more registers (the sampled chop, swap, and the previous frame's 11-bit result, swap state, range and settled flag, read from rtl/dahcorr_ctrl.sv) it rose from 6.62 uW in the whole run of commit ab805cc. Its hold slack is small because the routed wiring differs from the estimate under which the flow repaired hold.
 
-The settling rows compare the top plate and the preamplifier's output 1 ns before each strobe with their levels 1 ns before the next DAC move, in the eight full-scale frames. The preamplifier's error is referred to its input by a gain fitted in the same frames, and only strobes whose settled input is within 10 mV are judged, because a limited output with a large input says nothing about its input and cannot turn the decision. The preamplifier's output time constant is 24, 29 and 17 ns at tt, slow_cold and fast_hot with the latch as its load.
+The settling rows compare the top plate and the preamplifier's output 1 ns before each strobe with their levels 1 ns before the next DAC move, in the eight full-scale frames. The preamplifier's error is referred to its input by a gain fitted in the same frames, and only strobes whose settled input is within 10 mV are judged, because a limited output with a large input says nothing about its input and cannot turn the decision.
 
 ### Noise
 
@@ -112,16 +140,16 @@ A conversion's noise at X has six terms. ngspice has no periodic noise analysis,
 
 | Term at X (uV rms) | How it is estimated | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Cell over the window | .noise of the extracted cell and the tail at the window operating point, weighted by sinc² of the 20 us window from 1 Hz, over the gain into the same load | 164.9 | 136.4 | 251.6 |
-| X gate reset | sqrt(2 k T CT) / C1 on the extracted gate capacitance | 183.9 | 167.1 | 207.7 |
-| Window noise (specification's row) | root sum of the two above | 247.0 | 215.7 | 326.3 |
-| Preamplifier | .noise of the preamp with the latch as load and the hold released, 1 Hz to 10 GHz, over its gain, then over the gain from X to the top plate | 115.5 | 86.5 | 188.4 |
-| Hold | kT/C of the hold at its release from bal, over the gain from X to the top plate | 33.7 | 28.8 | 43.5 |
-| Latch | differential drain-current noise of the pair at the middle of its integration, averaged over t = Cp V_Tn / I, over its gm, the preamp's gain and the gain from X to the top plate (hand estimate) | 37.2 | 20.0 | 82.6 |
-| Top-plate release | kT/C of the top plate at its release from bal, over the gain from X to the top plate | 16.0 | 13.6 | 20.6 |
-| Whole conversion (own row) | root sum of the six terms | 277.7 | 235.4 | 388.7 |
+| Cell over the window | .noise of the extracted cell and the tail at the window operating point, weighted by sinc² of the 20 us window from 1 Hz, over the gain into the same load | 157.6 | 125.3 | 236.5 |
+| X gate reset | sqrt(2 k T CT) / C1 on the extracted gate capacitance | 181.8 | 164.5 | 206.3 |
+| Window noise (specification's row) | root sum of the two above | 240.6 | 206.8 | 313.9 |
+| Preamplifier | .noise of the preamp with the latch as load and the hold released, 1 Hz to 10 GHz, over its gain, then over the gain from X to the top plate | 111.6 | 83.1 | 183.6 |
+| Hold | kT/C of the hold at its release from bal, over the gain from X to the top plate | 32.6 | 27.7 | 42.4 |
+| Latch | differential drain-current noise of the pair at the middle of its integration, averaged over t = Cp V_Tn / I, over its gm, the preamp's gain and the gain from X to the top plate (hand estimate) | 35.9 | 19.2 | 80.5 |
+| Top-plate release | kT/C of the top plate at its release from bal, over the gain from X to the top plate | 15.5 | 13.1 | 20.1 |
+| Whole conversion (own row) | root sum of the six terms | 270.1 | 225.8 | 375.4 |
 
-The gain from X to the top plate is measured in the same bench as gm tau (1 - exp(-T / tau)) / C, with gm the cell's short-circuit transconductance at 1 kHz, tau = C / g_out from its output conductance, C the top plate's capacitance with the CDAC in the window and T = 20 us. It is 0.953, 1.024 and 0.832 V/V, with C at 17.7, 19.4 and 16.1 pF. The latch and comparator terms come from these figures of the same bench.
+The gain from X to the top plate is measured in the same bench as gm tau (1 - exp(-T / tau)) / C, with gm the cell's short-circuit transconductance at 1 kHz, tau = C / g_out from its output conductance, C the top plate's capacitance with the CDAC in the window and T = 20 us. It is 0.987, 1.065 and 0.853 V/V, with C at 17.7, 19.4 and 16.1 pF. The latch and comparator terms come from these figures of the same bench.
 
 | Latch and comparator figure | tt | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|
@@ -133,7 +161,7 @@ The gain from X to the top plate is measured in the same bench as gm tau (1 - ex
 | Preamp noise at the top plate | 110 | 89 | 157 | uV rms |
 | Hold capacitance as sampled | 4.01 | 4.33 | 3.62 | pF |
 
-The window noise is a stretch figure of 300 uV, which is missed at fast_hot. Both of its terms are set by the drawn core (the Y divider and the X gates' CT).
+The window noise is a stretch figure of 300 uV, which is missed at fast_hot with 313.9 uV. Both of its terms are set by the drawn core (the Y divider and the X gates' CT). It was 326.3 uV in the whole run of commit ab805cc, before the 48/4 um X pairs and the Y swap switches.
 
 ### Model parameters
 
@@ -142,11 +170,11 @@ The model takes these parameters from its block benches in the same run.
 | Parameter | tt | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|
 | Tail current over ibias | 1.001 | 0.989 | 1.010 | |
-| Slope factor, X pairs and Y pair | 0.791, 0.768 | 0.791, 0.763 | 0.794, 0.775 | |
-| C1/CT of the X gates, low and high range | 0.2014, 0.0503 | 0.2022, 0.0506 | 0.2004, 0.0501 | |
-| C1/CT of the Y gates, low and high range | 0.2769, 0.0692 | 0.2777, 0.0695 | 0.2759, 0.0690 | |
-| Output resistance above and below bal | 49.2, 50.6 | 48.6, 50.1 | 43.7, 50.0 | MOhm |
-| Top plate and output node in the window | 17.74 | 19.41 | 16.07 | pF |
+| Slope factor, X pairs and Y pair | 0.799, 0.768 | 0.797, 0.763 | 0.803, 0.775 | |
+| C1/CT of the X gates, low and high range | 0.2061, 0.0515 | 0.2086, 0.0522 | 0.2031, 0.0508 | |
+| C1/CT of the Y gates, low and high range | 0.2768, 0.0692 | 0.2776, 0.0694 | 0.2758, 0.0690 | |
+| Output resistance above and below bal | 54.2, 56.4 | 54.0, 56.2 | 47.2, 55.0 | MOhm |
+| Top plate and output node in the window | 17.75 | 19.42 | 16.07 | pF |
 | DAC step on the top plate over vref | 0.954 | 0.956 | 0.951 | mV/V |
 | Comparator offset and noise at its input | 0.56, 0.121 | 0.56, 0.098 | 0.64, 0.173 | mV |
 
@@ -160,11 +188,11 @@ The model takes these parameters from its block benches in the same run.
 
 ![Noise density at X, alone and weighted by the window, transistors](noise.png)
 
-The plots are made by `make plots LABEL="ab805cc, whole"` (tools/plots.tcl with gnuplot) from the run above, and each names its run and source.
+The plots are made by `make plots PLOT_RUN=... LABEL="c7dfc7b, clean-clone CI"` (tools/plots.tcl with gnuplot) from the sign-off folder of the CI run above, and each names its run and source.
 
 ## Layout
 
-The Gilbert core is drawn from the kit's generators by layout/gilbert_core.tcl. It measures 81,109 um2, passes the kit's KLayout DRC and matches its schematic in netgen (`signoff run signoff/gilbert_core.toml` on the work of commit ab805cc, SIGNOFF PASS). The picture is drawn by doc/plot_layout.py from the GDS of commit b64ec82, whose layout script is unchanged since.
+The Gilbert core is drawn from the kit's generators by layout/gilbert_core.tcl, with X pairs of 48/4 um. It measures 89,445 um2, passes the kit's KLayout DRC and matches its schematic in netgen (`signoff run signoff/gilbert_core.toml` in the CI run above, SIGNOFF PASS). The picture is drawn by doc/plot_layout.py from the GDS of the work committed as a7b3d0c, whose layout script is unchanged since.
 
 ![Gilbert core layout](gilbert_core.png)
 
@@ -174,4 +202,4 @@ model/dahcorr_model.sv has the channel's ports, with the analog inputs as real, 
 
 ## Not met
 
-The stretch noise row (300 uV) is missed at fast_hot with 326 uV. The wiring on each X floating gate is 116 fF on gxp and 115 fF on gxn in the extraction of the same design, against the 50 fF planned, although the two agree within 1 fF. At the split-supply crossing (ff, avdd 1.32 V, dvdd 1.08 V, 70 C) the analog power is 2.980 uW in the crossing run of commit a1de244 (doc/crossings.md), above 2.5 uW, which the specification holds at typical only. The full-scale crossing run at slow_bcs stopped in ngspice with "timestep too small" and gave no figure, while the same deck with another print step ran through with every row met. These items stand on the pending list in signoff/pending with three findings about the kit's rule decks.
+The stretch noise row (300 uV) is missed at fast_hot with 313.9 uV. The extracted coupling capacitance on each X floating gate sums to 158 fF on gxp and 156 fF on gxn in the same run, against the 50 fF planned, although the two agree within 2.3 fF. At the split-supply crossing (ff, avdd 1.32 V, dvdd 1.08 V, 70 C) the analog power is 2.980 uW in the crossing run of commit a1de244 (doc/crossings.md), above 2.5 uW, which the specification holds at typical only. The full-scale crossing run at slow_bcs stopped in ngspice with "timestep too small" and gave no figure, while the same deck with another print step ran through with every row met. The crossings were not run again after the chop mode and the 48/4 um X pairs. These items stand on the pending list in signoff/pending with three findings about the kit's rule decks.
