@@ -32,6 +32,8 @@ XDW2N swap_p swap_n avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p
 * Each select is a NAND of the plate's enable with swap and an inverter, the same path for both
 * states, so the normal and the swap switches close and open alike. swap changes only while the
 * plates sit at vref, and the Y plates join their pins two gate delays after the X plates.
+* Minimum devices, the NANDs' series NMOS twice as wide as one PMOS; each select drives only
+* two switch gates of 0.5 or 1 um.
 XYAN1P ya_own_n inpa_p avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XYAN2P ya_own_n swap_n avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XYAN1N ya_own_n inpa_p yan avss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
@@ -114,6 +116,7 @@ XIXNBP pxnb inpb_n xn avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6
 XVXNBN pxnb inpb_n vref avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XVXNBP pxnb inpb_p vref avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * Y plates: own pin, opposite pin with swap high, vref while the plate is off
+* The swap switches have the sizes of the own-pin ones, so both states inject alike.
 XIYPAN pypa ya_own_p yp avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XIYPAP pypa ya_own_n yp avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XWYPAN pypa ya_swap_p yn avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
