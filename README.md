@@ -58,7 +58,7 @@ The figures below are from `.ci/run` on a clean clone of commit c7dfc7b on 2026-
 
 The held-level row of the noise bench reads 0.00 by construction, as an inductor beside each hold fixes its DC level; it guards the bench against a return to a resistive hold, which left the gates 33 to 46 mV high (doc/failures.md), and is not counted as a test of the design. The offset samples have a mean of 1.9 LSB and a sigma of 9.5 LSB. The full-scale bench also prints the top-plate swing at the end of the window (137, 146 and 121 mV at tt, slow_cold and fast_hot), the least VDS of M4 and M6 there (131, 110 and 145 mV), M8's least VSD (190, 248 and 126 mV) and the wall time of a frame (52 to 54 s on one thread, with eight runs sharing the machine). The noise bench measures C1/CT of the X gates as 0.206, 0.209 and 0.203 and their capacitance as 5.90, 6.40 and 5.40 pF, with xp and xn driven in antiphase, and the gain from X to the top plate over the window as 0.99, 1.07 and 0.85 V/V. The power is what each host source delivers, averaged over two frames: avdd 1.566 uW, vgc 0.016 uW and the 500 nA bias at avdd 0.600 uW, while vref sinks on average and counts as zero.
 
-`.ci/run` on the clean clone of commit c7dfc7b took 22 minutes (1309 s) on 8 cores, 1258 s of them the channel's spec checks and 34 s its fault checks. The chop mode added the chop bench's 7 frames at each corner and 8 chopped-offset samples of 3 frames, about 45 whole-channel frames. To keep CI under 30 minutes, the zero-input frame took the place of the first of the over-range bench's two in-range frames, so the zero bench and its 6 frames went, and the settling frame runs no trials: the frame bench at tt, alone on the machine, took 111 s on the work of commit a7b3d0c and 84 s on that of commit c04a57b, with the same code of 152. The CI runs now hold 171 whole-channel frames, 36 of them in the over-range and chop benches, 24 in the chopped-offset samples and 60 in the offset samples. The clean-clone run of commit c04a57b, which differs from c7dfc7b only in the model bench's divider holds, a note in doc/failures.md and the pending list's text, took 1281 s and missed the model row at fast_hot (doc/failures.md); a run of commit 3283931, with the channel decks' largest step at 20 ns, took 1426 s and stopped in ngspice in the model bench at slow_cold. Before the chop mode, the clean clones of commits 9f367cf and 94ff5fe took 1077 and 1339 s.
+`.ci/run` on the clean clone of commit c7dfc7b took 22 minutes (1309 s) on 8 cores, 1258 s of them the channel's spec checks and 34 s its fault checks. The chop mode added the chop bench's 7 frames at each corner and 8 chopped-offset samples of 3 frames, about 45 whole-channel frames. To keep CI under 30 minutes, the zero-input frame took the place of the first of the over-range bench's two in-range frames, so the zero bench and its 6 frames went, and the settling frame runs no trials: the frame bench at tt, alone on the machine, took 111 s on the work of commit a7b3d0c and 84 s on that of commit c04a57b, with the same code of 152. The CI runs now hold 171 whole-channel frames, 36 of them in the over-range and chop benches, 24 in the chopped-offset samples and 60 in the offset samples. The clean-clone run of commit c04a57b, which differs from c7dfc7b only in the model bench's divider holds, a note in doc/failures.md and the pending list's text, took 1281 s and missed the model row at fast_hot (doc/failures.md); a run of commit 3283931, with the channel decks' largest step at 20 ns, took 1426 s and stopped in ngspice in the model bench at slow_cold. The same on commit 05d4627, which adds only comments to `ip/gilbert_switch.spice` and moves two fault patches' hunk headers to their lines, took 22 minutes (1348 s; spec checks 1303 s, fault checks 30 s), with the same figure on every row and SIGNOFF PASS for both configurations. Before the chop mode, the clean clones of commits 9f367cf and 94ff5fe took 1077 and 1339 s.
 
 The drawn core is 89,445 um2 (doc/gilbert_core.png, drawn by doc/plot_layout.py from the GDS of the work committed as a7b3d0c, whose layout script is unchanged since). Its rows below are from `signoff run signoff/gilbert_core.toml` in the same CI run. The kit's KLayout DRC finds no error in it and netgen matches it to `ip/gilbert_core.spice`. Its own rows, on the extracted layout:
 
