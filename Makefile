@@ -32,36 +32,45 @@ $(CTRL_BUILD)/dahcorr_ctrl.so: $(CTRL_SOURCES)
 .PHONY: all cdac test signoff check frame clean
 all: ctrl cdac layout
 
-# The CDAC netlist is typed out by its generator
-cdac: ip/cdac.spice
-ip/cdac.spice: tools/gen_cdac.tcl
-	tclsh tools/gen_cdac.tcl $@
+# The CDAC's netlists are typed out by their generator
+CDAC_NETLISTS := ip/cdac.spice ip/cdac_array.spice ip/cdac_switch.spice
+cdac: $(CDAC_NETLISTS)
+$(CDAC_NETLISTS) &: tools/gen_cdac.tcl
+	tclsh tools/gen_cdac.tcl ip
 
-# Gilbert core layout from the kit's Magic generators. Magic exits 0 after a script
-# error, so the GDS is removed first and must exist afterwards.
+# Drawn blocks from the kit's Magic generators. Magic exits 0 after a script error,
+# so the GDS is removed first and must exist afterwards.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := gilbert_core cdac_array
 .PHONY: layout
-layout: build/layout/gilbert_core.gds
-build/layout/gilbert_core.gds: layout/gilbert_core.tcl ip/gilbert_core.spice
+layout: $(DRAWN:%=build/layout/%.gds)
+build/layout/gilbert_core.gds: ip/gilbert_core.spice
+build/layout/cdac_array.gds: ip/cdac_array.spice
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@command -v magic >/dev/null || { echo "error: magic not found" >&2; exit 1; }
 	mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gilbert_core.tcl < /dev/null \
-		> build/layout/gilbert_core.log 2>&1
-	@test -s $@ || { cat build/layout/gilbert_core.log >&2; echo "error: magic wrote no $@" >&2; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { cat build/layout/$*.log >&2; echo "error: magic wrote no $@" >&2; exit 1; }
 
 # Measurement code, known-answer tests
 test:
 	tclsh tests/run.tcl
 
-# Every configuration in signoff/, each run whole. Each verdict must be PASS, or OPEN
-# with every failure on the pending list.
+# Every configuration in signoff/, each run whole and all at once, so the drawn blocks'
+# short runs take cores that the channel's last long frames leave idle. Each verdict must
+# be PASS, or OPEN with every failure on the pending list.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
 	@mkdir -p build
-	@status=0; for config in $(CONFIGS); do \
+	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		signoff run $$config 2>&1 | tee build/signoff-$$name.log || true; \
+		{ signoff run $$config > build/signoff-$$name.log 2>&1 || true; } & \
+	done; \
+	wait; \
+	status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		cat build/signoff-$$name.log; \
 		verdict=$$(tail -n 1 build/signoff-$$name.log); \
 		case "$$verdict" in \
 			"SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
@@ -87,6 +96,14 @@ PLOT_MODEL ?= $(PLOT_RUN)
 plots:
 	@test -n "$(LABEL)" || { echo "error: give LABEL=..., the run's name for the captions" >&2; exit 1; }
 	tools/plots.sh $(PLOT_RUN) "$(LABEL)" $(PLOT_MODEL)
+
+# Converter DNL and INL from the model over a fine X ramp in both ranges, with ideal bit
+# weights and those of each corner of a cdac_array sign-off run (needs gnuplot, which
+# tools/plots.sh installs)
+DNL_RUN ?= build/signoff/cdac_array
+.PHONY: dnl
+dnl:
+	tclsh tools/dnl.tcl --run $(DNL_RUN) $(if $(LABEL),--label "$(LABEL)")
 
 # One frame at typical with a default input, code printed
 frame: all

@@ -16,5 +16,10 @@ dahcorr::post layout_rules {
     if {[info exists env(SIGNOFF_NETLIST)]} {
         layout::require_subcircuit $env(SIGNOFF_NETLIST) $cell
     }
-    return [layout::measure $gds $cell]
+    set figures [layout::measure $gds $cell]
+    if {![dict exists $figures lub_max_um]} {
+        puts stderr "layout_rules: $cell has no N+ outside NWell (lub_nplus_um2 = 0),\
+            so LU.b has no distance to measure and lub_max_um is not printed"
+    }
+    return $figures
 }

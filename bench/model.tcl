@@ -29,6 +29,9 @@ dahcorr::post [expr {$::model_only ? "model_blocks" : "model"}] {
     set vcm 0.5
     set ypeak 0.15
 
+    # The CDAC above its leaves, from ip/cdac.spice
+    set parent [upper_levels $root $SIGNOFF_NETLIST cdac]
+
     # Window operating point
     set circuit [window_cell $SIGNOFF_HEADER $SIGNOFF_NETLIST $vgc $vcm $ypeak]
     set levels [window_levels $dir $circuit]
@@ -64,6 +67,7 @@ vcas_hold vcas 0 $vcas
     # The preamp is left off the top plate here. Its input adds a few tens of fF to 25 pF, and
     # its floating hold and tail leave the operating point to a transient ramp at slow_cold.
     set held [held_cell $circuit $levels "
+$parent
 Xdac top bal vref 0 0 hi 0 0 0 0 0 0 0 0 0 avdd 0 cdac
 cwire top 0 100f
 rdc top top_dc 1g noisy=0
@@ -93,12 +97,18 @@ alter vinpb dc=0
     # Top plate and hold are released from bal at 1 us and the preamp is powered at 2 us, as at
     # k = 7 and k = 48. The word then goes from all zero to all one.
     set log [run_deck $dir model_dac "* model bench, DAC step and comparator offset\n[dac_deck \
-        $SIGNOFF_HEADER $SIGNOFF_NETLIST $vbal]"]
+        $SIGNOFF_HEADER $SIGNOFF_NETLIST $parent $vbal]"]
     set offset [expr {[value_of $log top_held] - [value_of $log hold_held]
         - [value_of $log top_tied] + [value_of $log hold_tied]}]
     set lsb_per_vref [expr {([value_of $log top_full] - [value_of $log top_zero]) / 1023.0
         / $SIGNOFF_VREF}]
     positive $lsb_per_vref "DAC step"
+
+    # CDAC bit weights
+    # The array bench's deck on cdac_array, each bit over the mean unit that the DAC step holds
+    set log [run_deck $dir model_weights "* model bench, CDAC bit weights\n[weights_deck $root \
+        $SIGNOFF_HEADER $SIGNOFF_NETLIST]"]
+    set weights [bit_weights [dict get [cdac_weights $log] bits]]
 
     # Comparator noise
     # The preamp's noise with the latch as its load, the kT/C that the hold keeps from bal, and
@@ -129,6 +139,9 @@ alter vinpb dc=0
         LSB_PER_VREF $lsb_per_vref \
         CMP_OFFSET $offset \
         CMP_NOISE $cmp_noise]
+    for {set bit 9} {$bit >= 0} {incr bit -1} {
+        dict set parameters WEIGHT_$bit [lindex $weights $bit]
+    }
     set stimulus [model_stimulus $ypeak 0.6 11]
     set frames [run_model $root $dir [dict merge $parameters [dict create SEED $seed \
         TEMP_C $SIGNOFF_TEMP IBIAS $SIGNOFF_IBIAS VREF $SIGNOFF_VREF VDD $SIGNOFF_VDD]] $stimulus]

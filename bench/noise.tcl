@@ -5,6 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] .. tcl measure.tcl]
 source [file join [file dirname [file normalize [info script]]] .. tcl bench.tcl]
 source [file join [file dirname [file normalize [info script]]] .. tcl model.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
 
 dahcorr::post noise {
     set corner [bench_env {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP}]
@@ -83,6 +84,7 @@ wrdata [file join $dir onoise.txt] onoise_spectrum
     # adds a few tens of fF to 25 pF and is left off, as its floating hold and tail would
     # leave the operating point to a transient ramp at slow_cold.
     set deck [held_cell $circuit $holds "
+[upper_levels $::root $SIGNOFF_NETLIST cdac]
 Xdac top bal vref 0 0 hi 0 0 0 0 0 0 0 0 0 avdd 0 cdac
 cwire top 0 100f
 rdc top top_dc 1g noisy=0

@@ -1,30 +1,36 @@
-# Picture of the drawn Gilbert core for the datasheet, from its GDS.
-# Run from the project root with KLayout's Python: $PYTHON_EXE doc/plot_layout.py
+# Picture of a drawn block for the datasheet, from its GDS.
+# Run from the project root with KLayout's Python: $PYTHON_EXE doc/plot_layout.py CELL
 
 import sys
 
 import klayout.db as db
 import klayout.lay as lay
 
-GDS = "build/layout/gilbert_core.gds"
-PNG = "doc/gilbert_core.png"
-WIDTH, HEIGHT = 1000, 1150      # pixels, keeps the file well under 200 kB
+# Pixels of each picture, which keep the files well under 200 kB
+SIZES = {"gilbert_core": (1000, 1150), "cdac_array": (1000, 1200)}
 CAPTION_LAYER = (255, 0)        # a layer the kit does not use
+
+if len(sys.argv) != 2 or sys.argv[1] not in SIZES:
+    sys.exit(f"usage: doc/plot_layout.py CELL, where CELL is one of {', '.join(SIZES)}")
+CELL = sys.argv[1]
+GDS = f"build/layout/{CELL}.gds"
+PNG = f"doc/{CELL}.png"
+WIDTH, HEIGHT = SIZES[CELL]
 
 layout = db.Layout()
 try:
     layout.read(GDS)
 except RuntimeError as error:
     sys.exit(f"error: cannot read {GDS}: {error}")
-top = layout.cell("gilbert_core")
+top = layout.cell(CELL)
 if top is None:
-    sys.exit(f"error: {GDS} has no cell gilbert_core")
+    sys.exit(f"error: {GDS} has no cell {CELL}")
 
 # Caption under the cell
 box = top.dbbox()
 caption = layout.layer(db.LayerInfo(*CAPTION_LAYER, "caption"))
 height = box.width() / 40.0
-text = db.DText(f"gilbert_core, drawn from {GDS} by doc/plot_layout.py", box.left, box.bottom - 1.5 * height)
+text = db.DText(f"{CELL}, drawn from {GDS} by doc/plot_layout.py", box.left, box.bottom - 1.5 * height)
 text.size = height
 top.shapes(caption).insert(text)
 

@@ -2,8 +2,9 @@
 //
 // In the window the cell's output current Iout = IT tanh(ay) tanh(ax), with a = kappa (C1/CT) V / (2 UT)
 // for each input, charges the top plate, less what leaks back through the cell's output resistance.
-// The held top-plate voltage, moved by the DAC word, is compared with the hold level at each trial
-// strobe, and the SAR and frame timing are those of rtl/dahcorr_ctrl.sv, which the model instantiates.
+// The held top-plate voltage, moved by the DAC word through the drawn bit weights, is compared with
+// the hold level at each trial strobe, and the SAR and frame timing are those of rtl/dahcorr_ctrl.sv,
+// which the model instantiates.
 // In a swapped frame of chop mode the cell sees -Y.
 // Every parameter comes from a block bench at one corner (bench/model.tcl).
 
@@ -25,7 +26,17 @@ module dahcorr_model #(
     parameter real R_OUT_UP     = 49.2e6,    // cell output resistance, top plate above bal, ohm
     parameter real R_OUT_DOWN   = 50.6e6,    // and below bal
     // DAC and comparator
-    parameter real LSB_PER_VREF = 9.541e-4,  // top-plate step of one DAC unit over vref
+    parameter real LSB_PER_VREF = 9.541e-4,  // top-plate step of the mean DAC unit over vref
+    parameter real WEIGHT_9     = 512.0,     // bit capacitances over the mean unit
+    parameter real WEIGHT_8     = 256.0,
+    parameter real WEIGHT_7     = 128.0,
+    parameter real WEIGHT_6     = 64.0,
+    parameter real WEIGHT_5     = 32.0,
+    parameter real WEIGHT_4     = 16.0,
+    parameter real WEIGHT_3     = 8.0,
+    parameter real WEIGHT_2     = 4.0,
+    parameter real WEIGHT_1     = 2.0,
+    parameter real WEIGHT_0     = 1.0,
     parameter real CMP_OFFSET   = 0.556e-3,  // top plate less hold at the trials with no signal, V
     parameter real CMP_NOISE    = 121e-6,    // comparator noise at its input, V rms
     parameter int  SEED         = 1,
@@ -112,9 +123,20 @@ module dahcorr_model #(
   // Window result in DAC units, for the nonlinearity sweep
   always @(negedge steer) window_lsb = v_top / (LSB_PER_VREF * vref);
 
+  // DAC
+  // A set bit lifts its bottom plate from avss to vref and the top plate by its weight. The top
+  // plate was released at midscale, bit 9 alone, so the word moves it from there.
+  real dac_units, v_dac;
+
+  always @* begin
+    dac_units = WEIGHT_9 * dac[9] + WEIGHT_8 * dac[8] + WEIGHT_7 * dac[7] + WEIGHT_6 * dac[6]
+                + WEIGHT_5 * dac[5] + WEIGHT_4 * dac[4] + WEIGHT_3 * dac[3] + WEIGHT_2 * dac[2]
+                + WEIGHT_1 * dac[1] + WEIGHT_0 * dac[0];
+    v_dac = (dac_units - WEIGHT_9) * LSB_PER_VREF * vref;
+  end
+
   // Comparator
-  // The latch fires on the strobe's rising edge. A set DAC bit lifts its bottom plate from avss to
-  // vref and the top plate with it, and the word starts each trial from midscale.
+  // The latch fires on the strobe's rising edge.
   int seed = SEED;
 
   function automatic real gauss();
@@ -126,8 +148,7 @@ module dahcorr_model #(
 
   always @(posedge strobe) begin
     if (pre_en) begin
-      cmp <= v_top + (real'(dac) - 512.0) * LSB_PER_VREF * vref + CMP_OFFSET
-             + CMP_NOISE * gauss() > 0.0;
+      cmp <= v_top + v_dac + CMP_OFFSET + CMP_NOISE * gauss() > 0.0;
     end
   end
 

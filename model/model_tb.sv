@@ -20,6 +20,16 @@ module model_tb #(
     parameter real R_OUT_UP     = 49.2e6,
     parameter real R_OUT_DOWN   = 50.6e6,
     parameter real LSB_PER_VREF = 9.541e-4,
+    parameter real WEIGHT_9     = 512.0,
+    parameter real WEIGHT_8     = 256.0,
+    parameter real WEIGHT_7     = 128.0,
+    parameter real WEIGHT_6     = 64.0,
+    parameter real WEIGHT_5     = 32.0,
+    parameter real WEIGHT_4     = 16.0,
+    parameter real WEIGHT_3     = 8.0,
+    parameter real WEIGHT_2     = 4.0,
+    parameter real WEIGHT_1     = 2.0,
+    parameter real WEIGHT_0     = 1.0,
     parameter real CMP_OFFSET   = 0.556e-3,
     parameter real CMP_NOISE    = 121e-6,
     parameter int  SEED         = 1,
@@ -30,7 +40,6 @@ module model_tb #(
 );
 
   localparam real VCM = 0.5;
-  localparam int MAX_FRAMES = 256;
 
   real xp = VCM, xn = VCM, yp = VCM, yn = VCM;
   logic clk = 1'b0, en = 1'b0, range_hi = 1'b0, chop = 1'b0;
@@ -42,7 +51,10 @@ module model_tb #(
       .C1_CT_X_LOW(C1_CT_X_LOW), .C1_CT_X_HIGH(C1_CT_X_HIGH),
       .C1_CT_Y_LOW(C1_CT_Y_LOW), .C1_CT_Y_HIGH(C1_CT_Y_HIGH), .I_OFFSET(I_OFFSET),
       .C_WINDOW(C_WINDOW), .R_OUT_UP(R_OUT_UP), .R_OUT_DOWN(R_OUT_DOWN),
-      .LSB_PER_VREF(LSB_PER_VREF), .CMP_OFFSET(CMP_OFFSET), .CMP_NOISE(CMP_NOISE),
+      .LSB_PER_VREF(LSB_PER_VREF), .WEIGHT_9(WEIGHT_9), .WEIGHT_8(WEIGHT_8), .WEIGHT_7(WEIGHT_7),
+      .WEIGHT_6(WEIGHT_6), .WEIGHT_5(WEIGHT_5), .WEIGHT_4(WEIGHT_4), .WEIGHT_3(WEIGHT_3),
+      .WEIGHT_2(WEIGHT_2), .WEIGHT_1(WEIGHT_1), .WEIGHT_0(WEIGHT_0),
+      .CMP_OFFSET(CMP_OFFSET), .CMP_NOISE(CMP_NOISE),
       .SEED(SEED), .TEMP_C(TEMP_C)
   ) model (
       .xp(xp), .xn(xn), .yp(yp), .yn(yn), .ibias(IBIAS), .vgc(0.55), .vref(VREF),
@@ -54,9 +66,9 @@ module model_tb #(
   // First rising edge at 250 ns and en high from 1.1 us, so frame n starts at 1.25 + 32 n us.
   always #250 clk = ~clk;
 
-  string labels[MAX_FRAMES];
-  int signs[MAX_FRAMES], ranges[MAX_FRAMES], chops[MAX_FRAMES];
-  real xs[MAX_FRAMES], ys[MAX_FRAMES];
+  string labels[$];
+  int signs[$], ranges[$], chops[$];
+  real xs[$], ys[$];
   int count = 0;
 
   task automatic apply(int index);
@@ -85,16 +97,12 @@ module model_tb #(
     while (!$feof(file)) begin
       fields = $fscanf(file, "%s %d %d %d %f %f\n", label, sign, range_value, chop_value, x, y);
       if (fields == 6) begin
-        if (count == MAX_FRAMES) begin
-          $display("error: more than %0d frames in %s", MAX_FRAMES, stimulus);
-          $fatal(1);
-        end
-        labels[count] = label;
-        signs[count] = sign;
-        ranges[count] = range_value;
-        chops[count] = chop_value;
-        xs[count] = x;
-        ys[count] = y;
+        labels.push_back(label);
+        signs.push_back(sign);
+        ranges.push_back(range_value);
+        chops.push_back(chop_value);
+        xs.push_back(x);
+        ys.push_back(y);
         count++;
       end else if (fields > 0) begin
         $display("error: %s line %0d is not 'label sign range chop x y'", stimulus, count + 1);

@@ -40,7 +40,10 @@ namespace eval ::dahcorr::layout {
     variable tie_tolerance 0.002
 
     # Printed in place of a distance or a margin where there is nothing to
-    # measure: no tie for an N+ area, no wide pair within reach, no MIM for a via
+    # measure: no tie for an N+ area, no wide pair within reach, no MIM for a via.
+    # A layout with no N+ at all (a capacitor array) has no LU.b distance: it
+    # prints lub_nplus_um2 = 0 and no lub_max_um, so that a tie_distance row on
+    # it fails for want of its figure instead of passing on a made-up one.
     variable nothing 1000
 
     # Cells the tie search may split before it gives up
@@ -1079,12 +1082,14 @@ proc ::dahcorr::layout::measure {path top} {
     set substrate_cut [concat $nwell $pwell_block]
     set nplus [disjoint [subtract $activ [concat $psd $nsd_block $substrate_cut] $bin] $bin]
     set ties [disjoint [subtract [intersect $activ $psd $bin] $substrate_cut $bin] $bin]
-    set farthest [farthest $nplus $ties $coarse [units $tie_tolerance $um] $tie_cells]
-    if {$farthest == Inf} {
-        set farthest [expr {$nothing * $um}]
+    if {[llength $nplus]} {
+        set farthest [farthest $nplus $ties $coarse [units $tie_tolerance $um] $tie_cells]
+        if {$farthest == Inf} {
+            set farthest [expr {$nothing * $um}]
+        }
+        lappend figures lub_max_um [expr {$farthest / $um}]
     }
-    lappend figures lub_max_um [expr {$farthest / $um}] \
-        lub_nplus_um2 [expr {[area $nplus] / $um / $um}] \
+    lappend figures lub_nplus_um2 [expr {[area $nplus] / $um / $um}] \
         lub_tie_um2 [expr {[area $ties] / $um / $um}]
 
     # Wide-line spacing

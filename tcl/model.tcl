@@ -84,9 +84,11 @@ vtail tail_out 0 0.3
 "
 }
 
-proc ::dahcorr::dac_deck {header netlist vbal} {
+proc ::dahcorr::dac_deck {header netlist parent vbal} {
+    # parent holds cdac above the netlist's leaves, from upper_levels
     set text [comparator_supplies $header $netlist]
     append text "
+$parent
 vbal bal 0 $vbal
 Xdac top bal vref tie 0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 avdd 0 cdac
 Xpre top bal vref tie 0 pen ib outp outn avdd 0 preamp
@@ -242,6 +244,125 @@ proc ::dahcorr::latch_input_noise {log spectrum} {
     return [latch_noise $freqs $density {*}$values]
 }
 
+# CDAC weights
+
+proc ::dahcorr::weights_deck {root header netlist} {
+    # The array bench's deck on the sign-off netlist, without its title line
+    set path [file join $root bench cdac_weights.spice]
+    if {[catch {open $path r} channel]} {
+        return -code error "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    set body [string range $text [string first \n $text] end]
+    return ".include $header\n.include $netlist$body"
+}
+
+proc ::dahcorr::cdac_weights {log} {
+    # Capacitances printed by the weight deck in fF: each bit's to top (bits, from bit 0), the
+    # top plate's to avss and the kit's lone unit. Each must be printed once.
+    set names {top_avss_ff unit_ff}
+    for {set bit 0} {$bit < 10} {incr bit} {
+        lappend names c${bit}_ff
+    }
+    foreach name $names {
+        set values [regexp -all -inline -line "^\\s*$name\\s*=(.*)$" $log]
+        if {[llength $values] == 0} {
+            return -code error "no value of $name"
+        }
+        if {[llength $values] > 2} {
+            return -code error "$name is printed [expr {[llength $values] / 2}] times"
+        }
+        set value($name) [positive [string trim [lindex $values 1]] $name]
+    }
+    set bits {}
+    for {set bit 0} {$bit < 10} {incr bit} {
+        lappend bits $value(c${bit}_ff)
+    }
+    return [dict create bits $bits top_avss $value(top_avss_ff) unit $value(unit_ff)]
+}
+
+proc ::dahcorr::bit_weights {bits} {
+    # Each bit's capacitance over the mean unit, the sum of the ten over 1023
+    set bits [numbers $bits capacitance]
+    if {[llength $bits] != 10} {
+        return -code error "[llength $bits] bit capacitances, 10 expected"
+    }
+    set unit [positive [expr {[tcl::mathop::+ {*}$bits] / 1023.0}] "mean unit"]
+    return [lmap c $bits {expr {$c / $unit}}]
+}
+
+proc ::dahcorr::weight_errors {weights} {
+    # The DNL at each major carry k = 1 to 9, the weight of bit k less the sum of the bits
+    # below it, less one: the carry of greatest magnitude, with its sign, and its bit. The
+    # INL of a code is the sum of its bits' errors from 2^k, and its greatest magnitude over
+    # all 1024 codes is returned.
+    set weights [numbers $weights weight]
+    if {[llength $weights] != 10} {
+        return -code error "[llength $weights] bit weights, 10 expected"
+    }
+    set errors {}
+    set bit 0
+    foreach weight $weights {
+        lappend errors [expr {$weight - 2.0 ** $bit}]
+        incr bit
+    }
+
+    set below [lindex $weights 0]
+    set dnl 0.0
+    set carry 1
+    for {set bit 1} {$bit < 10} {incr bit} {
+        set step [expr {[lindex $weights $bit] - $below - 1.0}]
+        if {abs($step) > abs($dnl)} {
+            set dnl $step
+            set carry $bit
+        }
+        set below [expr {$below + [lindex $weights $bit]}]
+    }
+
+    set inl 0.0
+    for {set code 0} {$code < 1024} {incr code} {
+        set sum 0.0
+        for {set bit 0} {$bit < 10} {incr bit} {
+            if {$code >> $bit & 1} {
+                set sum [expr {$sum + [lindex $errors $bit]}]
+            }
+        }
+        set inl [expr {max($inl, abs($sum))}]
+    }
+    return [dict create dnl $dnl carry $carry inl $inl]
+}
+
+proc ::dahcorr::weight_figures {capacitances} {
+    # Figures of the array bench from cdac_weights: the mean unit, the worst carry and INL in
+    # LSB of the mean unit, each bit's capacitance to top outside its units of the kit's lone
+    # unit, and the top plate's to avss outside the termination unit
+    set bits [dict get $capacitances bits]
+    set unit [dict get $capacitances unit]
+    set errors [weight_errors [bit_weights $bits]]
+    set figures [list unit_mean_ff [expr {[tcl::mathop::+ {*}$bits] / 1023.0}] \
+        dnl_carry_max_lsb [dict get $errors dnl] dnl_carry_bit [dict get $errors carry] \
+        inl_max_lsb [dict get $errors inl]]
+    for {set bit 9} {$bit >= 0} {incr bit -1} {
+        lappend figures outside${bit}_ff [expr {[lindex $bits $bit] - 2 ** $bit * $unit}]
+    }
+    lappend figures top_avss_outside_ff [expr {[dict get $capacitances top_avss] - $unit}]
+    return $figures
+}
+
+proc ::dahcorr::upper_levels {root netlist cells} {
+    # Definitions of the cells above the sign-off netlist's leaves, from ip/ with the leaves'
+    # files left out. A cell that the netlist defines itself is left to the netlist.
+    set skip [netlist_cells $netlist]
+    set text ""
+    foreach cell $cells {
+        if {$cell ni $skip} {
+            append text [flatten [file join $root ip $cell.spice] $skip] \n
+        }
+    }
+    return $text
+}
+
 # Model runs
 
 proc ::dahcorr::model_stimulus {low_peak high_peak levels} {
@@ -259,6 +380,12 @@ proc ::dahcorr::model_stimulus {low_peak high_peak levels} {
 }
 
 proc ::dahcorr::run_model {root dir parameters stimulus} {
+    return [finish_model [start_model $root $dir $parameters $stimulus]]
+}
+
+proc ::dahcorr::start_model {root dir parameters stimulus} {
+    # Builds the model with the parameters in dir and starts it on the stimulus, in the
+    # background, so that finish_model collects the frames
     foreach tool {iverilog vvp} {
         if {[auto_execok $tool] eq ""} {
             return -code error "$tool is not installed"
@@ -280,17 +407,26 @@ proc ::dahcorr::run_model {root dir parameters stimulus} {
     set frames_path [file join $dir model_frames.txt]
     file delete $frames_path
     if {[catch {exec iverilog -g2012 {*}$options -o $binary {*}$sources >& [file join $dir iverilog.log]}]} {
-        return -code error "iverilog failed, see iverilog.log"
+        return -code error "iverilog failed, see [file join $dir iverilog.log]"
     }
-    if {[catch {exec vvp -n $binary +stimulus=$path +out=$frames_path >& [file join $dir vvp.log]}]} {
-        return -code error "vvp failed, see vvp.log"
+    # The pipe is opened for writing, since vvp's output goes to its log and it reads no input.
+    set channel [open |[list vvp -n $binary +stimulus=$path +out=$frames_path \
+        >& [file join $dir vvp.log]] w]
+    return [dict create channel $channel dir $dir frames $frames_path \
+        expected [llength [split [string trim $stimulus] \n]]]
+}
+
+proc ::dahcorr::finish_model {job} {
+    # Waits for a model started by start_model and returns its frames
+    dict with job {}
+    if {[catch {close $channel}]} {
+        return -code error "vvp failed, see [file join $dir vvp.log]"
     }
-    set frames [read_model_frames $frames_path]
-    set expected [llength [split [string trim $stimulus] \n]]
-    if {[llength $frames] != $expected} {
-        return -code error "the model gave [llength $frames] frames for $expected"
+    set result [read_model_frames $frames]
+    if {[llength $result] != $expected} {
+        return -code error "the model gave [llength $result] frames for $expected"
     }
-    return $frames
+    return $result
 }
 
 proc ::dahcorr::read_model_frames {path} {

@@ -266,7 +266,26 @@ case layout_rules.tie_wells {
 
 case layout_rules.tie_missing {
     expect_figures_of [list top {{box activ 0 0 1 1}}] {lub_max_um 1000 lub_tie_um2 0}
-    expect_figures_of [list top [tie 0 0 1 1]] {lub_max_um 0 lub_nplus_um2 0 lub_tie_um2 1}
+}
+
+proc expect_no_tie_distance {cells expected} {
+    # No N+ outside NWell: no LU.b distance at all, and the areas that say why
+    set figures [figures $cells]
+    if {[dict exists $figures lub_max_um]} {
+        fail "lub_max_um = [dict get $figures lub_max_um] printed with no N+ to measure"
+    }
+    foreach {name value} $expected {
+        expect_figure $figures $name $value 1e-6
+    }
+}
+
+case layout_rules.tie_without_nplus {
+    # A tie alone, N+ only inside NWell, and a capacitor array's layers alone
+    expect_no_tie_distance [list top [tie 0 0 1 1]] {lub_nplus_um2 0 lub_tie_um2 1}
+    expect_no_tie_distance [list top [list {box activ 0 0 1 1} {box nwell -1 -1 2 2} {*}[tie 5 0 6 1]]] \
+        {lub_nplus_um2 0 lub_tie_um2 1}
+    expect_no_tie_distance [list top {{box mim 0 0 3.3 3.3} {box metal5 -0.6 -0.6 3.9 3.9}
+        {box via4 1.55 4.9 1.75 5.1}}] {lub_nplus_um2 0 lub_tie_um2 0 via4_mim_min_um 1.6}
 }
 
 # Wide-line spacing
@@ -460,6 +479,22 @@ case layout_rules.via_without_plate {
     expect_via [list top {{box mim 0 0 10 10}}] {1000 0 0 1}
 }
 
+# A capacitor array's kind
+
+case layout_rules.cap_array {
+    # Two by two units as the CDAC array draws them: 3.3 um MIMs in Metal5 plates of
+    # 4.5 um at a 5.1 um pitch, 0.6 um apart, and a Via4 on a tab 1.01 um beyond a MIM.
+    global none
+
+    # Four plate pairs, none closer than 0.6 um; the via 0.91 um from its MIM; no N+.
+    set unit {{box mim -1.65 -1.65 1.65 1.65} {box metal5 -2.25 -2.25 2.25 2.25}}
+    set cells [list unit $unit top {{aref unit 2 2 0 0 5.1 0 0 5.1}
+        {box metal5 -0.25 -2.81 0.25 -2.15} {box via4 -0.1 -2.76 0.1 -2.56}}]
+    expect_no_tie_distance $cells {lub_nplus_um2 0 lub_tie_um2 0}
+    expect_wide $cells [list {*}$none 0.36 0 4 {*}$none {*}$none]
+    expect_via $cells {0.91 0 1 4}
+}
+
 # Hierarchy
 
 case layout_rules.sref_turns {
@@ -567,6 +602,23 @@ case layout_rules.bench_figures {
     expect_near [dict get $printed lub_max_um] 7 1e-6
     expect_near [dict get $printed wide_mn_margin_um] 0.26 1e-6
     expect_near [dict get $printed via4_mim_min_um] 1 1e-6
+}
+
+case layout_rules.bench_no_nplus {
+    # A plate, its via and no diffusion: every figure but lub_max_um, and a note that says why
+    set gds [gds_file [list top {{box mim 0 0 3.3 3.3} {box metal5 -0.6 -0.6 3.9 3.9}
+        {box via4 1.55 4.9 1.75 5.1}}]]
+    set result [run_bench $gds top]
+    set printed [printed_figures bench $result]
+    expect_equal [dict keys $printed] [list {*}{lub_nplus_um2 lub_tie_um2 wide_m1_margin_um
+        wide_m1_violations wide_m1_pairs wide_mn_margin_um wide_mn_violations wide_mn_pairs
+        wide10_margin_um wide10_violations wide10_pairs wide_tm2_margin_um wide_tm2_violations
+        wide_tm2_pairs via4_mim_min_um via4_mim_violations via4_count mim_count}]
+    expect_equal [dict get $printed lub_nplus_um2] 0
+    expect_near [dict get $printed via4_mim_min_um] 1.6 1e-6
+    if {![string match "*no N+*lub_max_um is not printed*" [dict get $result err]]} {
+        fail "no note of the missing N+ in \"[string trim [dict get $result err]]\""
+    }
 }
 
 case layout_rules.bench_netlist {

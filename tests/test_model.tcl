@@ -308,3 +308,78 @@ case bench_env.missing {
     expect_error {dahcorr::bench_env {DAHCORR_TEST_SET DAHCORR_TEST_UNSET}} "*DAHCORR_TEST_UNSET*"
     unset env(DAHCORR_TEST_SET)
 }
+
+# weights_deck
+case weights_deck.corner_and_netlist {
+    set text [dahcorr::weights_deck $root /run/header.spice /run/cells.spice]
+    if {![string match ".include /run/header.spice\n.include /run/cells.spice\n*" $text]} {
+        fail "the deck does not start with the two includes: [string range $text 0 80]"
+    }
+    foreach wanted {"Xarray top bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 avss cdac_array"
+            "print top_avss_ff unit_ff" ".endc"} {
+        if {[string first $wanted $text] < 0} {
+            fail "no \"$wanted\" in the deck"
+        }
+    }
+    if {[string first "dahcorr CDAC array:" $text] >= 0} {
+        fail "the title line came in below the includes"
+    }
+    expect_error {dahcorr::weights_deck [scratch] h n} "*cannot read*cdac_weights.spice*"
+}
+
+# upper_levels
+proc parent_tree {} {
+    # ip/parent.spice over ip/leaf.spice, and a netlist of the leaf alone
+    set dir [scratch]
+    write_file [file join $dir ip parent.spice] \
+        ".include leaf.spice\n.subckt parent a b\nXleaf a b leaf\n.ends parent\n"
+    write_file [file join $dir ip leaf.spice] ".subckt leaf a b\nR1 a b 1k\n.ends leaf\n"
+    write_file [file join $dir leaf_netlist.spice] ".subckt LEAF a b\nC1 a b 1f\n.ends\n"
+    write_file [file join $dir parent_netlist.spice] ".subckt parent a b\n.ends\n"
+    return $dir
+}
+
+case upper_levels.parent_over_netlist_leaf {
+    set dir [parent_tree]
+    set text [dahcorr::upper_levels $dir [file join $dir leaf_netlist.spice] parent]
+    foreach wanted {".subckt parent a b" "Xleaf a b leaf" "* .include leaf.spice: from the sign-off netlist"} {
+        if {[string first $wanted $text] < 0} {
+            fail "no \"$wanted\" in {$text}"
+        }
+    }
+    if {[string first "R1 a b 1k" $text] >= 0} {
+        fail "the leaf's schematic came in"
+    }
+}
+
+case upper_levels.listed_parent {
+    # A netlist that holds the parent itself keeps it
+    set dir [parent_tree]
+    expect_equal [dahcorr::upper_levels $dir [file join $dir parent_netlist.spice] parent] ""
+}
+
+case upper_levels.missing {
+    set dir [parent_tree]
+    expect_error {dahcorr::upper_levels $dir [file join $dir leaf_netlist.spice] other} "*cannot read*other.spice*"
+    expect_error {dahcorr::upper_levels $dir [file join $dir none.spice] parent} "*cannot read*none.spice*"
+}
+
+# The model's bit weights
+case model.drawn_weights {
+    # Bit 8 heavy by 50 units: a word with bit 8 set needs 50 units less below it, so the code of
+    # the frame at 98 LSB rises by 50, and at -277 LSB bits 7 to 0 no longer reach, so the code
+    # stops at -256. A word without bit 8 keeps its code.
+    set stimulus "lo_pos 1 0 0 0.15 0.15\nlo_neg -1 0 0 -0.15 0.15\nmid 1 0 0 0.05 0.15\n"
+    foreach name {ideal heavy} weights {{} {WEIGHT_8 306.0}} {
+        set dir [scratch]
+        foreach frame [dahcorr::run_model $root $dir [dict merge {CMP_NOISE 0} $weights] $stimulus] {
+            set code($name,[dict get $frame label]) [dict get $frame code]
+        }
+    }
+    if {$code(ideal,mid) < 95 || $code(ideal,mid) > 101} {
+        fail "ideal weights give $code(ideal,mid) at 98 LSB"
+    }
+    expect_equal $code(heavy,mid) [expr {$code(ideal,mid) + 50}]
+    expect_equal $code(heavy,lo_neg) -256
+    expect_equal $code(heavy,lo_pos) $code(ideal,lo_pos)
+}
