@@ -141,11 +141,11 @@ To convert one frame at typical, with X at +75 mV and Y at +150 mV in the low ra
 
     make frame
 
-It builds the control logic, runs a settling frame and one conversion of the whole channel on transistors, and prints the bench's figures on one line, ending with the signed code. On the work of commit c04a57b it printed `code=152` (extracted core with the other blocks from schematics, tt) in 84 s, about half of the positive full-scale code of 288, as the halved X input should give. To run the tests, which build everything from source (the control logic, the CDAC netlist and the core's layout), run the known-answer tests of the measurement code and then `signoff run`, whole, on every configuration in `signoff/`:
+It builds the control logic, runs a settling frame and one conversion of the whole channel on transistors, and prints the bench's figures on one line, ending with the signed code. On the work of commit c04a57b it printed `code=152` (extracted core with the other blocks from schematics, tt) in 84 s, about half of the positive full-scale code of 288, as the halved X input should give. To run the tests, which build everything from source (the control logic, the CDAC netlist and the core's layout), run the known-answer tests of the measurement code and then `signoff run`, whole, on every configuration in `signoff/`, all three at once:
 
     make check
 
-The check fails when a configuration ends in anything but SIGNOFF PASS or SIGNOFF OPEN. CI runs `.ci/run`, which installs what it needs and calls `make check`. `make layout` alone writes the core's GDS to `build/layout/gilbert_core.gds`, and `make flow` takes the control logic through the OpenROAD flow into `build/flow` and prints its routing violations, slacks and power. The flow's `make lvs` fails as installed, so the logic has no LVS.
+The check fails when a configuration ends in anything but SIGNOFF PASS or SIGNOFF OPEN. CI runs `.ci/run`, which installs what it needs and calls `make check`. `make layout` alone writes the drawn blocks' GDS to `build/layout/gilbert_core.gds` and `build/layout/cdac_array.gds`, `make dnl LABEL=...` gives the converter's DNL and INL from the model with the array's bit weights of a `cdac_array` sign-off run (`DNL_RUN`, by default `build/signoff/cdac_array`), and `make flow` takes the control logic through the OpenROAD flow into `build/flow` and prints its routing violations, slacks and power. The flow's `make lvs` fails as installed, so the logic has no LVS.
 
 The model runs on its own in Icarus. model/model_tb.sv reads frames from a file, one a line as label, product sign, range, chop and the differential X and Y in volts, and writes each frame's code and valid:
 
@@ -158,17 +158,17 @@ Its parameters default to the block benches' figures at tt in the whole run of c
 
 | Path | Contents |
 |---|---|
-| `ip/` | One block a file: `gilbert_core` (the drawn devices and dividers), `gilbert_switch`, the level above them `gilbert`, `tail`, `cdac` (typed out by `tools/gen_cdac.tcl`), `preamp`, `latch`, the control wrapper `ctrl` and the channel `dahcorr` |
-| `layout/` | The Magic script that draws the Gilbert core from the kit's generators |
+| `ip/` | One block a file: `gilbert_core` (the drawn devices and dividers), `gilbert_switch`, the level above them `gilbert`, `tail`, the drawn capacitor array `cdac_array`, `cdac_switch` and the level above them `cdac` (all three typed out by `tools/gen_cdac.tcl`), `preamp`, `latch`, the control wrapper `ctrl` and the channel `dahcorr` |
+| `layout/` | The Magic scripts that draw the Gilbert core and the CDAC array from the kit's generators, and their shared drawing helpers |
 | `rtl/` | Control logic in SystemVerilog and its d_cosim wrapper |
 | `model/` | Real-number model of the channel and its frame harness |
 | `flow/` | OpenROAD flow of the control logic: configuration, constraints and the script that reads its figures |
 | `bench/` | ngspice decks, the noise, model, logic and layout-rule command benches, the Icarus benches, and the configuration of the crossing runs outside CI |
 | `tcl/` | Measurement code of the post scripts and command benches, and the layout-rule measurements |
-| `tools/` | The CDAC netlist generator and the datasheet's plot script |
+| `tools/` | The CDAC netlist generator, the datasheet's plot script and the model's DNL and INL script |
 | `tests/` | Known-answer tests of the measurement code, their inputs and the planted faults |
-| `signoff/` | Sign-off configurations of the channel (`dahcorr.toml`) and of the drawn core (`gilbert_core.toml`), the copy of the locked limits and the pending list |
-| `doc/` | Datasheet and its plots, design review, design failures, crossing runs and the layout picture with its script |
+| `signoff/` | Sign-off configurations of the channel (`dahcorr.toml`), the drawn core (`gilbert_core.toml`) and the drawn CDAC array (`cdac_array.toml`), the copy of the locked limits and the pending list |
+| `doc/` | Datasheet and its plots, design review, design failures, crossing runs and the layout pictures with their script |
 
 ## Not met
 

@@ -95,3 +95,19 @@ With the chop benches the channel's frames in CI grew by about a third, and two 
 ## Model 9% below the transistors at fast_hot
 
 After the X pairs grew to 48/4 um, the model's low-range full-scale code at fast_hot was 230 LSB against 252 and -253 LSB on the transistors, 9.1% apart against the 5% of the model row (whole CI run of commit c04a57b; it was met at tt and slow_cold). The model bench measured C1/CT of the X gates in the low range as 0.182 at fast_hot, where the core's own row reads 0.203. Its divider deck held the floating gates at their window levels through noiseless 10 GOhm resistors alone, which the noise bench had given up for the same reason: a few pA of leakage at 70 C moved the gates off their levels, and the four times larger X gates, whose capacitance is much of CT, then gave another divider. The divider deck now holds the gates as the noise bench does, with a 1e12 H inductor beside each resistor, and reads 0.2031 at fast_hot, with the model at 253 LSB, 0.40% from the transistors (`signoff sim` of the model bench at each corner on the work after commit c04a57b; tt and slow_cold moved by less than 0.001 in C1/CT).
+
+## Drawn CDAC's bit weights off binary through its tracks
+
+The array was first drawn as planned, with Metal4 bottom-plate tracks along the columns under the plates and the top plate's TopMetal1 straps along the rows over the MIMs only, so that no strap lies over a gap that a track crosses. Its extraction put the 512 carry 0.80 LSB off and the INL at 0.61 LSB (weights computed from the coupling capacitors of `signoff extract`, before the array's bench existed). Magic counts fringe capacitance from a strap's edge onto lower metal up to 8 um to the side, so every track took coupling to top in each row gap that it crossed, and a bit's coupling grew with the length of its tracks rather than with its units: 0.45 fF a unit on bit 9, whose tracks serve 16 units each, against 0.61 fF on the one-unit tracks of bits 1 to 4 and 0.71 fF on bit 0. Tracks in Metal3 alone brought the carry to 0.58 LSB. A Metal4 shield on avss over the tracks in every row gap, opened only around each unit's own via, brought it to 0.18 LSB, and the rest came from units beside the dummy ring, whose straps are on avss: bit 8 had 19% of its units on the edge against 12% for the array. The slot maps of the columns now differ in their end slots, so every bit has its share of edge units, the shield is a mesh that also covers the column gaps and a plane over the tracks' run to the buses, and the one-unit tracks lie innermost. The greatest carry DNL is then -0.017 LSB and the INL 0.019 LSB at every corner (`signoff run signoff/cdac_array.toml` on the work of commit 098015a). The planted fault `cdac_array_without_shield` takes the shield away again and fails the DNL row.
+
+## Planted CDAC unit caught by LVS
+
+The planned fault for the array joins one unit of bit 9 to bit 8's track, which leaves each group within 1% of its area and was meant to pass LVS. The sign-off's LVS compares a capacitor array unit by unit, so the moved unit fails it before any bench runs. The fault is kept, and it is listed as caught by LVS. The DNL row's own fault is the missing shield, which LVS cannot see, and the post script's known-answer tests hold a moved unit at about -2 LSB on the 512 carry.
+
+## TopMetal1 notches beside the top plate's vias
+
+With the row straps at the 1.64 um minimum width, each 2 um TopMetal1 pad of a TopVia2 onto the spine left notches of 0.18 um, and the kit's KLayout deck reported TM1.b at all 128 of them. The straps are now 2 um wide, the pad's width, and the deck finds no error.
+
+## CDAC switches too small for the drawn bottom nets
+
+The extraction adds to each bottom net its capacitance to the other bottom nets and to the shield: 2.95 pF on bit 9, 2.02 pF on bit 8 and 1.82 pF on bit 7, where the schematic's wire estimates were 128, 64 and 32 fF. With the switches as they were, the time constants of bits 9 and 8 grow by about 60% and those of bits 4 to 7 two to three times, which would leave bit 5 at about 130 ns against the 30 ns that 8.3 time constants in 250 ns allow at slow_cold. `tools/gen_cdac.tcl` now sizes each switch for the group's units in series with the rest of the top plate plus a budget for its bottom net, about 10% above the extraction, at the MSB's old 0.688 pF a um. The MSB switch grew from 6.7 to 11.2 um, and the top plate at each strobe sits 0.004 LSB from its settled level at slow_cold (`signoff sim` of the full-scale bench at slow_cold on the work of commit 098015a).
