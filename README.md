@@ -17,21 +17,21 @@ Each input reaches its floating gate only through a capacitor divider, so C1/CT 
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit c7dfc7b on 2026-12-25, with an empty HOME, which ran `signoff run` on `signoff/dahcorr.toml` and on `signoff/gilbert_core.toml` and ended SIGNOFF PASS for both. The stretch noise row, missed at fast_hot, gates nothing, and the four planted faults of the channel (gate reset, model and two of the logic) were each caught. In every channel bench the Gilbert core (`gilbert_core`) is simulated from its extracted layout, capacitance only, and every other block from its schematic, in ngspice with the kit's models. signoff's own table calls these figures schematic because the other blocks are. The offset rows use the kit's mismatch models with fixed seeds. The model rows compare the real-number model, with parameters from block benches at each corner, with three frames of the same transistors (bench `model`); the model's own row takes its figure from bench `model_blocks`, which runs the same block benches and model without the frames and prints the same model figures, so that its planted fault reruns only those, and the logic rows come from Icarus on the RTL and from the routed netlist of the OpenROAD flow. The datasheet (doc/datasheet.md) has the same figures with every noise term, the model's parameters and the main curves.
+The figures below are from `.ci/run` on a clean clone of commit b55cfe5 on 2026-12-25, with an empty HOME, which ran `signoff run` on `signoff/dahcorr.toml`, `signoff/gilbert_core.toml` and `signoff/cdac_array.toml` and ended SIGNOFF PASS for all three. The stretch noise row, missed at fast_hot, gates nothing, and the four planted faults of the channel (gate reset, model and two of the logic) and the three of the drawn blocks were each caught. In every channel bench the Gilbert core (`gilbert_core`) and the CDAC's capacitor array (`cdac_array`) are simulated from their extracted layouts, capacitance only, and every other block from its schematic, in ngspice with the kit's models. signoff's own table calls these figures schematic because the other blocks are. The offset rows use the kit's mismatch models with fixed seeds. The model rows compare the real-number model, with parameters from block benches at each corner, with three frames of the same transistors (bench `model`); the model's own row takes its figure from bench `model_blocks`, which runs the same block benches and model without the frames and prints the same model figures, so that its planted fault reruns only those, and the logic rows come from Icarus on the RTL and from the routed netlist of the OpenROAD flow. The datasheet (doc/datasheet.md) has the same figures with every noise term, the model's parameters and the main curves.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Full-scale product, least signed code of 8 (LSB) | at least 120 | 286 | 301 | 251 | met |
-| Full-scale product, greatest signed code of 8 (LSB) | at most 420 | 288 | 308 | 253 | met |
-| Nonlinearity, low range (% of full scale) | at most 3 | 2.05 | 2.41 | 1.95 | met |
+| Full-scale product, least signed code of 8 (LSB) | at least 120 | 279 | 294 | 244 | met |
+| Full-scale product, greatest signed code of 8 (LSB) | at most 420 | 281 | 302 | 246 | met |
+| Nonlinearity, low range (% of full scale) | at most 3 | 2.04 | 2.41 | 1.90 | met |
 | Noise at X, cell over the window and X gate reset, estimate (uV rms) | at most 400 | 241 | 207 | 314 | met |
 | Noise at X, stretch (uV rms) | at most 300 | 241 | 207 | 314 | missed at fast_hot (stretch) |
-| Offset, 30 mismatch samples, mean and 3 sigma (LSB) | ±60 | -26.6 to 30.4 | | | met |
-| Analog power at 31.25 kS/s (uW) | at most 2.5 | 2.181 | | | met |
-| Model full-scale code against the transistors (%) | at most 5 | 0.70 | 1.95 | 0.40 | met |
+| Offset, 30 mismatch samples, mean and 3 sigma (LSB) | ±60 | -24.1 to 29.6 | | | met |
+| Analog power at 31.25 kS/s (uW) | at most 2.5 | 2.241 | | | met |
+| Model full-scale code against the transistors (%) | at most 5 | 1.07 | 2.32 | 0.41 | met |
 | High-range nonlinearity from the model, stretch (%) | at most 3 | 2.05 | 2.48 | 1.60 | met |
-| In-phase 50 kHz sines over the DC full scale | 0.42 to 0.58 | 0.528 | 0.536 | 0.524 | met |
-| Quadrature 50 kHz sines over the DC full scale | at most 0.05 | 0.003 | | | met |
+| In-phase 50 kHz sines over the DC full scale | 0.42 to 0.58 | 0.527 | 0.533 | 0.522 | met |
+| Quadrature 50 kHz sines over the DC full scale | at most 0.05 | 0.004 | | | met |
 | Logic bench around the model, failed checks | 0 | 0 | | | met |
 | Reset test, unknown outputs after one clock with en low | 0 | 0 | | | met |
 | Control logic after detailed routing, violations | 0 | 0 | | | met |
@@ -39,26 +39,43 @@ The figures below are from `.ci/run` on a clean clone of commit c7dfc7b on 2026-
 | Worst hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.098 | | | met |
 | Control logic power, typical Liberty (uW, stretch) | reported | 10.42 | | | reported |
 | Chopped code, X at the low-range peak, Y at zero (LSB, own row) | ±1 | 0 | 0 | 0 | met |
-| Chopped codes at ++ and +-, least magnitude with the product's sign (LSB, own row) | at least 120 | 287 | 304 | 252 | met |
-| Chopped codes at ++ and +-, greatest magnitude with the product's sign (LSB, own row) | at most 420 | 287 | 305 | 252 | met |
-| Sum of the chopped codes at ++ and +- (LSB, own row) | ±2 | 0 | -1 | 0 | met |
-| Over-range code beyond the in-range full scale (LSB, own row) | at least 0 | 195 | 183 | 190 | met |
+| Chopped codes at ++ and +-, least magnitude with the product's sign (LSB, own row) | at least 120 | 280 | 298 | 245 | met |
+| Chopped codes at ++ and +-, greatest magnitude with the product's sign (LSB, own row) | at most 420 | 280 | 298 | 245 | met |
+| Sum of the chopped codes at ++ and +- (LSB, own row) | ±2 | 0 | 0 | 0 | met |
+| Over-range code beyond the in-range full scale (LSB, own row) | at least 0 | 190 | 178 | 185 | met |
 | Full scale after an over-range frame against after an in-range one (LSB, own row) | at most 4 | 0 | 0 | 0 | met |
 | Code with the inputs at zero, no mismatch (LSB, own row) | ±5 | 1 | 3 | 1 | met |
 | Chopped code, X at zero, Y at the low-range peak, 8 mismatch samples, mean and 3 sigma (LSB, own row) | ±12 | -7.2 to 7.2 | | | met |
-| Repeat of same-sign full-scale frames (LSB, own row) | at most 4 | 1 | 1 | 1 | met |
-| Headroom of M4, M6 and M8 at the end of a full-scale window (UT, own row) | at least 4 | 5.06 | 4.67 | 4.25 | met |
-| Top plate at each strobe from its settled level (LSB, own row) | at most 0.5 | 0.007 | 0.066 | 0.023 | met |
-| Preamplifier at each small-signal strobe from its settled value, at its input (LSB, own row) | at most 0.5 | 0.009 | 0.127 | 0.023 | met |
+| Repeat of same-sign full-scale frames (LSB, own row) | at most 4 | 1 | 2 | 1 | met |
+| Headroom of M4, M6 and M8 at the end of a full-scale window (UT, own row) | at least 4 | 5.07 | 4.70 | 4.37 | met |
+| Top plate at each strobe from its settled level (LSB, own row) | at most 0.5 | 0.006 | 0.004 | 0.021 | met |
+| Preamplifier at each small-signal strobe from its settled value, at its input (LSB, own row) | at most 0.5 | 0.007 | 0.036 | 0.030 | met |
 | Floating gate from vgc after reset (mV, own row) | at most 1 | 0.00 | 0.51 | 0.00 | met |
-| Integrator leak, time constant (us, own row) | at least 100 | 959 | 1043 | 750 | met |
-| Noise of a whole conversion at X except quantization, estimate (uV rms, own row) | at most 400 | 270 | 226 | 375 | met |
-| Held levels of the noise bench from the transient's (mV, own row) | at most 1 | 0.00 | 0.00 | 0.00 | met |
-| Least full-scale code of the model, low range (LSB, own row) | 120 to 420 | 285 | 301 | 253 | met |
+| Integrator leak, time constant (us, own row) | at least 100 | 983 | 1068 | 772 | met |
+| Noise of a whole conversion at X except quantization, estimate (uV rms, own row) | at most 400 | 271 | 227 | 379 | met |
+| Least full-scale code of the model, low range (LSB, own row) | 120 to 420 | 277 | 294 | 246 | met |
 
-The held-level row of the noise bench reads 0.00 by construction, as an inductor beside each hold fixes its DC level; it guards the bench against a return to a resistive hold, which left the gates 33 to 46 mV high (doc/failures.md), and is not counted as a test of the design. The offset samples have a mean of 1.9 LSB and a sigma of 9.5 LSB. The full-scale bench also prints the top-plate swing at the end of the window (137, 146 and 121 mV at tt, slow_cold and fast_hot), the least VDS of M4 and M6 there (131, 110 and 145 mV), M8's least VSD (190, 248 and 126 mV) and the wall time of a frame (52 to 54 s on one thread, with eight runs sharing the machine). The noise bench measures C1/CT of the X gates as 0.206, 0.209 and 0.203 and their capacitance as 5.90, 6.40 and 5.40 pF, with xp and xn driven in antiphase, and the gain from X to the top plate over the window as 0.99, 1.07 and 0.85 V/V. The power is what each host source delivers, averaged over two frames: avdd 1.566 uW, vgc 0.016 uW and the 500 nA bias at avdd 0.600 uW, while vref sinks on average and counts as zero.
+The offset samples have a mean of 2.7 LSB and a sigma of 8.9 LSB. The full-scale bench also prints the top-plate swing at the end of the window (134, 143 and 118 mV at tt, slow_cold and fast_hot), the least VDS of M4 and M6 there (131, 111 and 145 mV), M8's least VSD (194, 251 and 129 mV) and the wall time of a frame (60 to 61 s on one thread, with eight runs sharing the machine). The noise bench measures C1/CT of the X gates as 0.206, 0.209 and 0.203 and their capacitance as 5.90, 6.40 and 5.40 pF, with xp and xn driven in antiphase, and the gain from X to the top plate over the window as 0.96, 1.04 and 0.83 V/V. The power is what each host source delivers, averaged over two frames: avdd 1.576 uW, vref 0.049 uW, vgc 0.016 uW and the 500 nA bias at avdd 0.600 uW. Before the array was drawn vref sank on average and counted as zero; the drawn array's bottom nets, which the switches charge from vref, now draw 49 nW from it.
 
-`.ci/run` on the clean clone of commit c7dfc7b took 22 minutes (1309 s) on 8 cores, 1258 s of them the channel's spec checks and 34 s its fault checks. The chop mode added the chop bench's 7 frames at each corner and 8 chopped-offset samples of 3 frames, about 45 whole-channel frames. To keep CI under 30 minutes, the zero-input frame took the place of the first of the over-range bench's two in-range frames, so the zero bench and its 6 frames went, and the settling frame runs no trials: the frame bench at tt, alone on the machine, took 111 s on the work of commit a7b3d0c and 84 s on that of commit c04a57b, with the same code of 152. The CI runs now hold 171 whole-channel frames, 36 of them in the over-range and chop benches, 24 in the chopped-offset samples and 60 in the offset samples. The clean-clone run of commit c04a57b, which differs from c7dfc7b only in the model bench's divider holds, a note in doc/failures.md and the pending list's text, took 1281 s and missed the model row at fast_hot (doc/failures.md); a run of commit 3283931, with the channel decks' largest step at 20 ns, took 1426 s and stopped in ngspice in the model bench at slow_cold. The same on commit 05d4627, which adds only comments to `ip/gilbert_switch.spice` and moves two fault patches' hunk headers to their lines, took 22 minutes (1348 s; spec checks 1303 s, fault checks 30 s), with the same figure on every row and SIGNOFF PASS for both configurations. Before the chop mode, the clean clones of commits 9f367cf and 94ff5fe took 1077 and 1339 s.
+### The channel on the drawn array
+
+The extracted array raised the top plate's capacitance in the window from 17.7 to 18.2 pF at tt, as each unit carries about 0.44 fF of coupling to top outside its MIM, so the full-scale codes fell by about 2.5% and the top plate swings a little less. The table compares the rows that the drawn array could use up with the clean-clone CI run of commit c7dfc7b, whose channel had the schematic CDAC.
+
+| Row, tt / slow_cold / fast_hot | Schematic CDAC (c7dfc7b) | Drawn array (b55cfe5) | Limit |
+|---|---|---|---|
+| Full-scale code, least (LSB) | 286 / 301 / 251 | 279 / 294 / 244 | at least 120 |
+| Full-scale code, greatest (LSB) | 288 / 308 / 253 | 281 / 302 / 246 | at most 420 |
+| Headroom (UT) | 5.06 / 4.67 / 4.25 | 5.07 / 4.70 / 4.37 | at least 4 |
+| Conversion noise (uV rms) | 270 / 226 / 375 | 271 / 227 / 379 | at most 400 |
+| Top plate settling (LSB) | 0.007 / 0.066 / 0.023 | 0.006 / 0.004 / 0.021 | at most 0.5 |
+| Preamplifier settling (LSB) | 0.009 / 0.127 / 0.023 | 0.007 / 0.036 / 0.030 | at most 0.5 |
+| Analog power (uW, tt) | 2.181 | 2.241 | at most 2.5 |
+
+At fast_hot the conversion noise leaves 21.4 uV below its 400 uV row, and the headroom 0.37 UT above its 4 UT row, where M8 keeps 129.1 mV against the 118.3 mV of 4 UT at 70 C. The bottom-plate switches were sized for the extracted bottom nets (`tools/gen_cdac.tcl`, doc/failures.md), which is why the top plate now settles further than before at slow_cold. The comparator is still simulated from its schematic, so its wiring is not in these figures.
+
+`.ci/run` on the clean clone of commit b55cfe5 took 24 minutes (1456 s) on 8 cores, with the channel's spec checks at 1416 s and its fault checks at 29 s; the three configurations ran at once, and the array's checks took 16 s (bench rows), 18 s (DRC) and 6 s (faults) beside the channel's. The run shared the machine with one other ngspice job of up to two threads. The frame bench at tt, run twice at the same time on the same machine, took 84 s with the schematic CDAC of commit dd5b9a3 (code 152) and 95 s with the extracted array of the work committed as 098015a (code 149), so a whole-channel frame is about 12% slower. The CI runs hold the same 171 whole-channel frames as before. The clean clone of commit 05d4627, with the schematic CDAC, took 22 minutes (1348 s; spec checks 1303 s, fault checks 30 s), and before the chop mode the clean clones of commits 9f367cf and 94ff5fe took 1077 and 1339 s.
+
+### Drawn blocks
 
 The drawn core is 89,445 um2 (doc/gilbert_core.png, drawn by doc/plot_layout.py from the GDS of the work committed as a7b3d0c, whose layout script is unchanged since). Its rows below are from `signoff run signoff/gilbert_core.toml` in the same CI run. The kit's KLayout DRC finds no error in it and netgen matches it to `ip/gilbert_core.spice`. Its own rows, on the extracted layout:
 
@@ -72,6 +89,19 @@ The drawn core is 89,445 um2 (doc/gilbert_core.png, drawn by doc/plot_layout.py 
 | Via4 to MIM (um) | at least 0.81 | 1.03 |
 
 The core has no Metal1 wider than 0.3 um beside another and no TopMetal2 wider than 5 um, so those two margins print 1000, the script's mark for nothing to measure. The extracted coupling capacitance on each X floating gate sums to 158 fF on gxp and 156 fF on gxn (read from the core's extracted netlist in the same run), against the 50 fF planned, and stays on the pending list.
+
+The CDAC's capacitor array is drawn by layout/cdac_array.tcl from the kit's cap_cmim generator (doc/cdac_array.png). Its 1,023 bit units of 3.3 um and the termination unit stand 32 by 32 on one centroid inside a ring of 132 dummy units with both plates on avss, in 39,604 um2. Bit 9 takes a checkerboard, every other bit takes point-symmetric pairs spread over the array, with its share of the units beside the dummies, and bit 0 and the termination take the two centre units. The bottom plates reach Metal3 tracks along the columns through a tab and a via stack in the gap between the two rows of a pair, and the tracks run to Metal2 buses below the array. A Metal4 mesh on avss covers the tracks wherever they cross a gap between plates, so that no track sees the top plate, and each bit's coupling to top grows with its units only. The top plate is strapped in TopMetal1 along the rows over the MIMs only and leaves on a TopMetal2 spine from a TopVia2 on each strap. The script stops if any bottom-net metal lies under a top strap without Metal5 between. Its rows, from `signoff run signoff/cdac_array.toml` in the same CI run, on the extracted layout at every corner (bench `weights`, each bottom pin driven alone with the current into the top pin at AC ground):
+
+| Row of `signoff/cdac_array.toml` | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| DNL of greatest size at a major carry (LSB of the mean unit) | ±0.25 | -0.015 | -0.014 | -0.017 |
+| Greatest INL over the 1,024 codes (LSB) | at most 0.25 | 0.017 | 0.016 | 0.019 |
+| DNL at a major carry, 30 mismatch samples, mean and 3 sigma (LSB) | ±0.5 | -0.34 to 0.34 | | |
+| N+ outside NWell (um2) | at most 0 | 0 | | |
+| Space beside wide Metal2 to Metal5 less 0.24 um (um) | at least 0 | 0.36 | | |
+| Via4 to MIM (um) | at least 0.81 | 0.915 | | |
+
+The array has no diffusion, so LU.b has nothing to measure, and the row on N+ keeps it so. It has no wide Metal1, no line over 10 um wide and long and no wide TopMetal2, so those margins print 1000. The kit's KLayout DRC finds no error in it and netgen matches it to `ip/cdac_array.spice`. Its bench also prints each bit's capacitance to top outside its units (222.8 fF on bit 9, 0.435 fF a unit, and 0.427 to 0.473 fF a unit on the others), each bottom net's capacitance to everything but top (2,947 fF on bit 9, 2,023 fF on bit 8 and 1,824 fF on bit 7 down to 48 fF on bit 0) and the top plate's capacitance to avss outside the units, spine and its route over the ring included (207 fF). Its planted faults are the Metal4 shield left out, which the DNL row fails with its worst carry 0.54 to 0.65 LSB off at the three corners, and one unit of bit 9 on bit 8's track, which the sign-off's LVS fails because it counts the units of a capacitor array (doc/failures.md).
 
 ## Ports
 

@@ -2,7 +2,7 @@
 
 The sign-off judges dahcorr at tt, slow_cold and fast_hot. The specification's ranges (supply 1.08 to 1.32 V, 0 to 70 C, input common mode 0.5 V ± 0.1 V) also allow crossings of these extremes. Slow and cold can meet the high supply, fast and hot can meet the low supply, avdd and dvdd can differ, fast transistors can meet worst-case passives and slow ones best-case passives, and the input common mode can sit at either end of its range. Each block's shortest bench was run once at these crossings. They are run outside CI with `signoff sim` on bench/crossings.toml, which holds the corners, the benches and the rows that judge them.
 
-In every run the Gilbert core (gilbert_core) is simulated from its extracted layout, with capacitance only. The switches, tail, CDAC, preamplifier and latch are simulated from their schematics, and in the channel benches the control logic runs from its SystemVerilog source under d_cosim. Every figure below is therefore from the extracted core inside an otherwise schematic channel, simulated in ngspice with the kit's corner models.
+In every run below the Gilbert core (gilbert_core) is simulated from its extracted layout, with capacitance only. bench/crossings.toml now also lists the drawn CDAC array with its layout, so a crossing run of the present work simulates its extraction too. The switches, tail, CDAC, preamplifier and latch are simulated from their schematics, and in the channel benches the control logic runs from its SystemVerilog source under d_cosim. Every figure below is therefore from the extracted core inside an otherwise schematic channel, simulated in ngspice with the kit's corner models.
 
 ## Corners
 
@@ -22,7 +22,7 @@ The fs_cm40 and fs_cm60 decks are the full-scale bench with the input common mod
 
 ## Results
 
-The 31 runs were of commit a1de244, whose design is that of the whole sign-off run of commit ab805cc. They were not run again after the chop mode, the 48/4 um X pairs (commit a7b3d0c) and the settling frame without trials (commit c04a57b), and the chop mode's benches (chop and chop_offset) were not run at any crossing. 29 gave their figures with every row met, one missed a row, and one stopped without figures. The power row at split_supply is missed, as on every earlier commit. The full-scale run at slow_bcs stopped in ngspice with "timestep too small" at 157.5 us and gave no figure (see Full scale below). The headroom, settling, leak, reset, zero-input and noise rows are met at every crossing that gave a figure. A run with a missed row or a missing figure ends with exit status 1.
+The 31 runs were of commit a1de244, whose design is that of the whole sign-off run of commit ab805cc. They were not run again after the chop mode, the 48/4 um X pairs (commit a7b3d0c), the settling frame without trials (commit c04a57b) and the drawn CDAC array with its resized switches (commit 098015a), and the chop mode's benches (chop and chop_offset) were not run at any crossing. 29 gave their figures with every row met, one missed a row, and one stopped without figures. The power row at split_supply is missed, as on every earlier commit. The full-scale run at slow_bcs stopped in ngspice with "timestep too small" at 157.5 us and gave no figure (see Full scale below). The headroom, settling, leak, reset, zero-input and noise rows are met at every crossing that gave a figure. A run with a missed row or a missing figure ends with exit status 1.
 
 | Row | Limit | Crossing | Figure | Result |
 |---|---|---|---|---|

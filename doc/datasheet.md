@@ -20,7 +20,7 @@ There is no amplifier in a feedback loop and no self-biased block. Every bias co
 |---|---|
 | Gilbert cell | The Y pair drives two cross-coupled X pairs, each floating gate fed through a capacitor divider (C1/CT 0.20 on X and 0.28 on Y in the low range, a quarter of that in the high range). NMOS cascodes on the X drains, their gate lifted 0.22 V from vref in each frame, PMOS mirror load, steering of the output between the top plate and bal, break before make. The matching-critical core is drawn. |
 | Tail | 1:1 self-cascoded NMOS mirror of ibias, with an enable |
-| CDAC | Ten binary groups of a 3.3 um cap_cmim unit (about 16 fF) and a dummy, bottom plates switched between vref and avss |
+| CDAC | Ten binary groups of a 3.3 um cap_cmim unit (about 17 fF with its wiring) and a termination unit, drawn on one centroid inside a dummy ring, bottom plates switched between vref and avss by switches sized for the drawn bottom nets |
 | Preamplifier | NMOS pair on rhigh loads, gain 4 to 8, 87 fF on each output, powered only during the trials, against a 4 pF hold sampled from bal |
 | Latch | StrongARM latch with a current-limited clocked tail and 24 fF on each drain, and an SR output latch, fired by the trial strobe |
 | Y swap | A second switch on each Y input plate to the opposite pin, selected by swap in chop mode, driven from avdd like the others |
@@ -94,35 +94,40 @@ for each input, with IT the tail current and V the differential input. The curre
 
 ## Electrical characteristics
 
-Every figure below is from `.ci/run` on a clean clone of commit c7dfc7b, which ran `signoff run` on signoff/dahcorr.toml and signoff/gilbert_core.toml and ended SIGNOFF PASS for both. Three kinds of source appear. "Transistors" means ngspice with the kit's models, the Gilbert core from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads; the control logic runs from its SystemVerilog source under d_cosim. "Model" means the real-number model of model/dahcorr_model.sv, with parameters from block benches at the same corner. "Logic" means Icarus on the RTL, or the routed netlist from the OpenROAD flow. The corners are tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, worst-case passives) and fast_hot (ff, 1.32 V, 70 C, best-case passives).
+Every figure below is from `.ci/run` on a clean clone of commit b55cfe5, which ran `signoff run` on signoff/dahcorr.toml, signoff/gilbert_core.toml and signoff/cdac_array.toml and ended SIGNOFF PASS for all three. Three kinds of source appear. "Transistors" means ngspice with the kit's models, the Gilbert core and the CDAC's capacitor array from their extracted layouts (capacitance only) and every other block from its schematic with estimated wire loads; the control logic runs from its SystemVerilog source under d_cosim. "Model" means the real-number model of model/dahcorr_model.sv, with parameters from block benches at the same corner. "Logic" means Icarus on the RTL, or the routed netlist from the OpenROAD flow. The corners are tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, worst-case passives) and fast_hot (ff, 1.32 V, 70 C, best-case passives).
 
 | Parameter | Conditions | tt | slow_cold | fast_hot | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Full-scale code, least signed | Both inputs at range peak, 4 sign pairs, both ranges | 286 | 301 | 251 | at least 120 | LSB | transistors |
-| Full-scale code, greatest signed | Same frames | 288 | 308 | 253 | at most 420 | LSB | transistors |
-| Nonlinearity | X at 11 levels, low range, Y at peak, of full scale | 2.05 | 2.41 | 1.95 | at most 3 | % | transistors |
+| Full-scale code, least signed | Both inputs at range peak, 4 sign pairs, both ranges | 279 | 294 | 244 | at least 120 | LSB | transistors |
+| Full-scale code, greatest signed | Same frames | 281 | 302 | 246 | at most 420 | LSB | transistors |
+| Nonlinearity | X at 11 levels, low range, Y at peak, of full scale | 2.04 | 2.41 | 1.90 | at most 3 | % | transistors |
 | Noise at X | Low range, X zero, Y at peak, cell over the window plus X gate reset (estimate) | 241 | 207 | 314 | at most 400 | uV rms | transistors |
-| Noise of a whole conversion at X | Same input, every term of the next table except quantization (estimate) | 270 | 226 | 375 | at most 400 own | uV rms | transistors |
-| Offset, mean and 3 sigma | Inputs at zero, 30 mismatch samples | -26.6 to 30.4 | | | ±60 | LSB | transistors |
+| Noise of a whole conversion at X | Same input, every term of the next table except quantization (estimate) | 271 | 227 | 379 | at most 400 own | uV rms | transistors |
+| Offset, mean and 3 sigma | Inputs at zero, 30 mismatch samples | -24.1 to 29.6 | | | ±60 | LSB | transistors |
 | Code at zero input | No mismatch | 1 | 3 | 1 | ±5 own | LSB | transistors |
 | Chopped offset, mean and 3 sigma | X at zero, Y at the low-range peak, 8 mismatch samples | -7.2 to 7.2 | | | ±12 own | LSB | transistors |
 | Chopped code, swap injection | X at the low-range peak, Y at zero | 0 | 0 | 0 | ±1 own | LSB | transistors |
-| Chopped full-scale code, least | ++ and +- at the low-range peak, with the product's sign | 287 | 304 | 252 | at least 120 own | LSB | transistors |
-| Chopped full-scale code, greatest | Same pairs | 287 | 305 | 252 | at most 420 own | LSB | transistors |
-| Sum of the chopped codes at ++ and +- | Same pairs | 0 | -1 | 0 | ±2 own | LSB | transistors |
-| Analog power | 31.25 kS/s, average of two frames | 2.181 | | | at most 2.5 | uW | transistors |
-| In-phase sines over DC full scale | 50 kHz at range peak | 0.528 | 0.536 | 0.524 | 0.42 to 0.58 | | transistors |
-| Quadrature sines over DC full scale | 50 kHz, 90 degrees | 0.003 | | | at most 0.05 | | transistors |
-| Repeat of same-sign frames | Two full-scale frames in a row | 1 | 1 | 1 | at most 4 own | LSB | transistors |
-| Over-range margin | X at twice the low-range peak, beyond the in-range full scale | 195 | 183 | 190 | at least 0 own | LSB | transistors |
+| Chopped full-scale code, least | ++ and +- at the low-range peak, with the product's sign | 280 | 298 | 245 | at least 120 own | LSB | transistors |
+| Chopped full-scale code, greatest | Same pairs | 280 | 298 | 245 | at most 420 own | LSB | transistors |
+| Sum of the chopped codes at ++ and +- | Same pairs | 0 | 0 | 0 | ±2 own | LSB | transistors |
+| Analog power | 31.25 kS/s, average of two frames | 2.241 | | | at most 2.5 | uW | transistors |
+| In-phase sines over DC full scale | 50 kHz at range peak | 0.527 | 0.533 | 0.522 | 0.42 to 0.58 | | transistors |
+| Quadrature sines over DC full scale | 50 kHz, 90 degrees | 0.004 | | | at most 0.05 | | transistors |
+| Repeat of same-sign frames | Two full-scale frames in a row | 1 | 2 | 1 | at most 4 own | LSB | transistors |
+| Over-range margin | X at twice the low-range peak, beyond the in-range full scale | 190 | 178 | 185 | at least 0 own | LSB | transistors |
 | Recovery after over-range | Full scale after an over-range frame against after an in-range one | 0 | 0 | 0 | at most 4 own | LSB | transistors |
-| Integrator time constant | Top-plate capacitance times output resistance, X zero, Y at peak | 959 | 1043 | 750 | at least 100 own | us | transistors |
-| Headroom of M4, M6 and M8 | End of each full-scale window | 5.06 | 4.67 | 4.25 | at least 4 own | UT | transistors |
-| Top plate settling | At each of 80 strobes, from its level before the next DAC move | 0.007 | 0.066 | 0.023 | at most 0.5 own | LSB | transistors |
-| Preamplifier settling | At each small-signal strobe, at its input | 0.009 | 0.127 | 0.023 | at most 0.5 own | LSB | transistors |
+| Integrator time constant | Top-plate capacitance times output resistance, X zero, Y at peak | 983 | 1068 | 772 | at least 100 own | us | transistors |
+| Headroom of M4, M6 and M8 | End of each full-scale window | 5.07 | 4.70 | 4.37 | at least 4 own | UT | transistors |
+| Top plate settling | At each of 80 strobes, from its level before the next DAC move | 0.006 | 0.004 | 0.021 | at most 0.5 own | LSB | transistors |
+| Preamplifier settling | At each small-signal strobe, at its input | 0.007 | 0.036 | 0.030 | at most 0.5 own | LSB | transistors |
 | Floating-gate reset | Gates started 0.2 V from vgc, at the end of reset | 0.00 | 0.51 | 0.00 | at most 1 own | mV | transistors |
-| Model against transistors | Low-range full scale, both signs, worst | 0.70 | 1.95 | 0.40 | at most 5 | % | model and transistors |
+| CDAC major-carry DNL | Drawn array, each bottom pin driven alone | -0.015 | -0.014 | -0.017 | ±0.25 own | LSB | extracted array |
+| CDAC INL | Same bench, worst of 1,024 codes | 0.017 | 0.016 | 0.019 | at most 0.25 own | LSB | extracted array |
+| CDAC major-carry DNL, mean and 3 sigma | 30 mismatch samples | -0.34 to 0.34 | | | ±0.5 own | LSB | extracted array |
+| Model against transistors | Low-range full scale, both signs, worst | 1.07 | 2.32 | 0.41 | at most 5 | % | model and transistors |
 | High-range nonlinearity | X at 11 levels, Y at peak | 2.05 | 2.48 | 1.60 | at most 3 (stretch) | % | model |
+| Converter DNL, low range | X ramp of 20,001 frames, code density, drawn bit weights | 0.164 | 0.164 | 0.164 | | LSB | model |
+| Converter INL, low range | Same ramp, terminal-based | -7.32 | -7.31 | -7.32 | | LSB | model |
 | Logic bench | Frame, codes, valid, enable, range and chop checks | 0 | | | 0 | failed checks | logic |
 | Reset from unknown registers | en low for one clock | 0 | | | 0 | unknown outputs | logic |
 | Routing | After detailed routing | 0 | | | 0 | violations | logic |
@@ -130,9 +135,11 @@ Every figure below is from `.ci/run` on a clean clone of commit c7dfc7b, which r
 | Hold slack | Same corners and derate | 0.098 | | | at least 0 | ns | logic |
 | Control logic power | Typical Liberty, estimated activity | 10.42 | | | reported | uW | logic |
 
-"own" marks a row of the project's own beside the specification's. The offset samples have a mean of 1.9 LSB and a sigma of 9.5 LSB. The analog power is the average power that each host source delivers over two frames: avdd 1.566 uW, vgc 0.016 uW and the 500 nA bias at avdd 0.600 uW. A source that sinks on average counts as zero and never as a credit, and vref sinks on average, because the top plate and hold are pulled down to it in every frame. The control logic's power is on dvdd, from OpenSTA with the typical Liberty on the routed netlist and an activity of 0.1 on every net (0.5 on cmp), which is above the register toggles of a frame; with the chop pairing's 16 more registers (the sampled chop, swap, and the previous frame's 11-bit result, swap state, range and settled flag, read from rtl/dahcorr_ctrl.sv) it rose from 6.62 uW in the whole run of commit ab805cc. Its hold slack is small because the routed wiring differs from the estimate under which the flow repaired hold.
+"own" marks a row of the project's own beside the specification's. The offset samples have a mean of 2.7 LSB and a sigma of 8.9 LSB. The analog power is the average power that each host source delivers over two frames: avdd 1.576 uW, vref 0.049 uW, vgc 0.016 uW and the 500 nA bias at avdd 0.600 uW. A source that sinks on average counts as zero and never as a credit. vref sank on average before the array was drawn, because the top plate and hold are pulled down to it in every frame; the switches now also charge the drawn array's bottom nets from it, so it delivers 49 nW. The control logic's power is on dvdd, from OpenSTA with the typical Liberty on the routed netlist and an activity of 0.1 on every net (0.5 on cmp), which is above the register toggles of a frame; with the chop pairing's 16 more registers (the sampled chop, swap, and the previous frame's 11-bit result, swap state, range and settled flag, read from rtl/dahcorr_ctrl.sv) it rose from 6.62 uW in the whole run of commit ab805cc. Its hold slack is small because the routed wiring differs from the estimate under which the flow repaired hold.
 
 The settling rows compare the top plate and the preamplifier's output 1 ns before each strobe with their levels 1 ns before the next DAC move, in the eight full-scale frames. The preamplifier's error is referred to its input by a gain fitted in the same frames, and only strobes whose settled input is within 10 mV are judged, because a limited output with a large input says nothing about its input and cannot turn the decision.
+
+The converter's DNL and INL come from the model (`make dnl DNL_RUN=... LABEL="b55cfe5, clean-clone CI"`, tools/dnl.tcl, on the array's sign-off folder of the CI run above), with the model at its tt parameters, no comparator noise and the ten bit weights of each corner's array bench. They are set by the cell's tanh, whose slope falls towards full scale, and are the same with ideal binary weights (0.164 and -7.33 LSB); the drawn weights move them by -0.055 LSB of DNL and 0.04 to 0.05 LSB of INL, about the resolution of 36 frames a code. The array's own DNL and INL are the rows above from its bench. At the high range the converter gives 0.162 LSB and -7.21 LSB.
 
 ### Noise
 
@@ -143,13 +150,13 @@ A conversion's noise at X has six terms. ngspice has no periodic noise analysis,
 | Cell over the window | .noise of the extracted cell and the tail at the window operating point, weighted by sinc² of the 20 us window from 1 Hz, over the gain into the same load | 157.6 | 125.3 | 236.5 |
 | X gate reset | sqrt(2 k T CT) / C1 on the extracted gate capacitance | 181.8 | 164.5 | 206.3 |
 | Window noise (specification's row) | root sum of the two above | 240.6 | 206.8 | 313.9 |
-| Preamplifier | .noise of the preamp with the latch as load and the hold released, 1 Hz to 10 GHz, over its gain, then over the gain from X to the top plate | 111.6 | 83.1 | 183.6 |
-| Hold | kT/C of the hold at its release from bal, over the gain from X to the top plate | 32.6 | 27.7 | 42.4 |
-| Latch | differential drain-current noise of the pair at the middle of its integration, averaged over t = Cp V_Tn / I, over its gm, the preamp's gain and the gain from X to the top plate (hand estimate) | 35.9 | 19.2 | 80.5 |
-| Top-plate release | kT/C of the top plate at its release from bal, over the gain from X to the top plate | 15.5 | 13.1 | 20.1 |
-| Whole conversion (own row) | root sum of the six terms | 270.1 | 225.8 | 375.4 |
+| Preamplifier | .noise of the preamp with the latch as load and the hold released, 1 Hz to 10 GHz, over its gain, then over the gain from X to the top plate | 114.4 | 85.1 | 188.8 |
+| Hold | kT/C of the hold at its release from bal, over the gain from X to the top plate | 33.4 | 28.4 | 43.6 |
+| Latch | differential drain-current noise of the pair at the middle of its integration, averaged over t = Cp V_Tn / I, over its gm, the preamp's gain and the gain from X to the top plate (hand estimate) | 36.8 | 19.7 | 82.8 |
+| Top-plate release | kT/C of the top plate at its release from bal, over the gain from X to the top plate | 15.7 | 13.2 | 20.4 |
+| Whole conversion (own row) | root sum of the six terms | 271.5 | 226.7 | 378.6 |
 
-The gain from X to the top plate is measured in the same bench as gm tau (1 - exp(-T / tau)) / C, with gm the cell's short-circuit transconductance at 1 kHz, tau = C / g_out from its output conductance, C the top plate's capacitance with the CDAC in the window and T = 20 us. It is 0.987, 1.065 and 0.853 V/V, with C at 17.7, 19.4 and 16.1 pF. The latch and comparator terms come from these figures of the same bench.
+The gain from X to the top plate is measured in the same bench as gm tau (1 - exp(-T / tau)) / C, with gm the cell's short-circuit transconductance at 1 kHz, tau = C / g_out from its output conductance, C the top plate's capacitance with the CDAC in the window and T = 20 us. It is 0.962, 1.041 and 0.830 V/V, with C at 18.2, 19.9 and 16.5 pF, the drawn array's wiring included. The latch and comparator terms come from these figures of the same bench.
 
 | Latch and comparator figure | tt | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|
@@ -161,11 +168,11 @@ The gain from X to the top plate is measured in the same bench as gm tau (1 - ex
 | Preamp noise at the top plate | 110 | 89 | 157 | uV rms |
 | Hold capacitance as sampled | 4.01 | 4.33 | 3.62 | pF |
 
-The window noise is a stretch figure of 300 uV, which is missed at fast_hot with 313.9 uV. Both of its terms are set by the drawn core (the Y divider and the X gates' CT). It was 326.3 uV in the whole run of commit ab805cc, before the 48/4 um X pairs and the Y swap switches.
+The window noise is a stretch figure of 300 uV, which is missed at fast_hot with 313.9 uV. The whole conversion leaves 21.4 uV below its 400 uV row at fast_hot; with the schematic CDAC it was 375.4 uV (clean-clone CI run of commit c7dfc7b), and the drawn array's larger top plate lowers the gain from X to the top plate, which raises each comparator term referred to X. Both of its terms are set by the drawn core (the Y divider and the X gates' CT). It was 326.3 uV in the whole run of commit ab805cc, before the 48/4 um X pairs and the Y swap switches.
 
 ### Model parameters
 
-The model takes these parameters from its block benches in the same run.
+The model takes these parameters from its block benches in the same run. The bit weights are the ten bottom pins' capacitances to top in the mean unit, from the array's weight deck run on the extracted array inside the model bench.
 
 | Parameter | tt | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|
@@ -174,9 +181,10 @@ The model takes these parameters from its block benches in the same run.
 | C1/CT of the X gates, low and high range | 0.2061, 0.0515 | 0.2086, 0.0522 | 0.2031, 0.0508 | |
 | C1/CT of the Y gates, low and high range | 0.2768, 0.0692 | 0.2776, 0.0694 | 0.2758, 0.0690 | |
 | Output resistance above and below bal | 54.2, 56.4 | 54.0, 56.2 | 47.2, 55.0 | MOhm |
-| Top plate and output node in the window | 17.75 | 19.42 | 16.07 | pF |
+| Top plate and output node in the window | 18.21 | 19.88 | 16.53 | pF |
 | DAC step on the top plate over vref | 0.954 | 0.956 | 0.951 | mV/V |
-| Comparator offset and noise at its input | 0.56, 0.121 | 0.56, 0.098 | 0.64, 0.173 | mV |
+| Comparator offset and noise at its input | 0.57, 0.121 | 0.56, 0.098 | 0.67, 0.173 | mV |
+| Bit weights 9 to 0, from the array's bench on the extraction | 511.992, 255.999, 128.006, 64.003, 32.001, 15.992, 8.003, 4.001, 2.001, 1.002 | 511.993, 255.999, 128.006, 64.002, 32.001, 15.992, 8.003, 4.001, 2.001, 1.002 | 511.992, 255.998, 128.007, 64.003, 32.001, 15.991, 8.003, 4.002, 2.001, 1.002 | units |
 
 ## Typical curves
 
@@ -188,7 +196,9 @@ The model takes these parameters from its block benches in the same run.
 
 ![Noise density at X, alone and weighted by the window, transistors](noise.png)
 
-The plots are made by `make plots PLOT_RUN=... LABEL="c7dfc7b, clean-clone CI"` (tools/plots.tcl with gnuplot) from the sign-off folder of the CI run above, and each names its run and source.
+![Converter DNL and INL over a fine X ramp, low range, model with the drawn array's bit weights](dnl.png)
+
+The first four plots are made by `make plots PLOT_RUN=... LABEL="b55cfe5, clean-clone CI"` (tools/plots.tcl with gnuplot) from the sign-off folder of the CI run above, and the last by `make dnl` from the array's, and each names its run and source. The transfer plot's model runs with ideal bit weights, which differ from the drawn ones by less than 0.01 unit.
 
 ## Layout
 
@@ -196,9 +206,25 @@ The Gilbert core is drawn from the kit's generators by layout/gilbert_core.tcl, 
 
 ![Gilbert core layout](gilbert_core.png)
 
+The CDAC's capacitor array is drawn by layout/cdac_array.tcl from the kit's cap_cmim generator: 1,023 bit units and a termination unit of 3.3 um, 32 by 32 on one centroid, inside a ring of 132 dummies with both plates on avss, in 39,604 um2. Bit 9 takes a checkerboard and every other bit point-symmetric pairs, so a linear gradient cancels in each bit. The bottom plates reach Metal3 tracks along the columns, under a Metal4 mesh on avss wherever a track crosses a gap between plates, and the top plate is strapped in TopMetal1 along the rows over the MIMs only and leaves on a TopMetal2 spine. It passes the kit's KLayout DRC and matches `ip/cdac_array.spice` in netgen, and the bit weights below are from its extraction (`signoff run signoff/cdac_array.toml` in the CI run above, SIGNOFF PASS). The picture is drawn by doc/plot_layout.py from the GDS of the work committed as 098015a, whose layout script is unchanged since.
+
+| Bit weights from the extracted array | tt | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|
+| Mean unit, each bit's capacitance to top over its units | 17.30 | 18.93 | 15.67 | fF |
+| Bit 9 to bit 0 | 511.992, 255.999, 128.006, 64.003, 32.001, 15.992, 8.003, 4.001, 2.001, 1.002 | 511.993, 255.999, 128.006, 64.002, 32.001, 15.992, 8.003, 4.001, 2.001, 1.002 | 511.992, 255.998, 128.007, 64.003, 32.001, 15.991, 8.003, 4.002, 2.001, 1.002 | mean units |
+| Greatest major-carry DNL, at the 16 carry | -0.015 | -0.014 | -0.017 | LSB |
+| Greatest INL | 0.017 | 0.016 | 0.019 | LSB |
+| Bit 9's capacitance to top outside its units | 222.8 | 222.8 | 222.8 | fF |
+| Top plate to avss outside the units | 207.0 | 207.0 | 207.0 | fF |
+| Bottom nets 9, 8 and 7 to everything but top | 2947, 2023, 1824 | same | same | fF |
+
+The extraction's wiring capacitances do not change with the corner; the MIM's do. Each unit carries about 0.44 fF of coupling to top outside its MIM, on every bit alike within 0.05 fF. With the kit's MIM mismatch, 30 fixed-seed samples at tt give the worst carry's mean and 3 sigma at -0.34 to 0.34 LSB.
+
+![CDAC array layout](cdac_array.png)
+
 ## Model
 
-model/dahcorr_model.sv has the channel's ports, with the analog inputs as real, and instantiates the control logic. Its parameters are module parameters, and bench/model.tcl writes them at each corner from the block benches before it runs the model in Icarus. The model carries the tanh of both inputs, both ranges, the leak through the cell's output resistance, the cell's offset current, the DAC step, the comparator's offset and a seeded comparator noise. It leaves out the headroom limits of the cell, so an over-range input saturates only through the tanh and the SAR's extreme codes. It is held to the transistors on the low-range full-scale code at each corner. The comparator noise is the preamplifier's .noise with the latch as its load, with the kT/C that the hold keeps from bal, and the latch's integration-phase noise over the preamplifier's gain, estimated as in the noise bench. The latch's regeneration after the integration is not counted.
+model/dahcorr_model.sv has the channel's ports, with the analog inputs as real, and instantiates the control logic. Its parameters are module parameters, and bench/model.tcl writes them at each corner from the block benches before it runs the model in Icarus. The model carries the tanh of both inputs, both ranges, the leak through the cell's output resistance, the cell's offset current, the DAC step, the comparator's offset and a seeded comparator noise. It leaves out the headroom limits of the cell, so an over-range input saturates only through the tanh and the SAR's extreme codes. It is held to the transistors on the low-range full-scale code at each corner. The DAC's move is the sum of its bits' weights, which the model bench measures on the extracted array at each corner, so the model's codes carry the drawn array's DNL. The comparator noise is the preamplifier's .noise with the latch as its load, with the kT/C that the hold keeps from bal, and the latch's integration-phase noise over the preamplifier's gain, estimated as in the noise bench. The latch's regeneration after the integration is not counted.
 
 ## Not met
 
