@@ -241,11 +241,10 @@ which gave P1 to P5.
        fast_hot (``doc/failures.md``). The bench compares every held level
        with the transient's and fails above 1 mV. The window term at
        fast_hot went from 288 to 252 uV.
-     - Own row ``noise_hold_levels`` (at most 1 mV) at every corner. With
-       the inductors the held levels equal the transient's by construction,
-       so the row guards the bench against a return to a resistive hold and
-       is not counted as a test of the design; the known-answer tests of
-       ``level_error`` check the comparison itself.
+     - The noise bench's own stop above 1 mV at every corner, and the
+       known-answer tests of ``level_error``. The own row
+       ``noise_hold_levels`` that first stood here read zero by construction
+       and was removed (A2 below).
    * - T3
      - The cascode lift was 0.185 avdd, so at ff, 1.08 V, 70 C with the input
        common mode at 0.6 V, M6 kept about 3.75 UT.
@@ -348,3 +347,102 @@ which gave P1 to P5.
        signs of the product, placed so that odd and even codes and codes
        0.04 LSB from a step occur, against that closed form; the extremes
        (-512 negated to +512, pairs giving 511 and -512).
+
+Review of the noise landing and of the drawn-block plan
+-------------------------------------------------------
+
+The channel with the whole conversion's noise counted was run whole on a clean
+clone and its full-scale crossing at slow_bcs was run again, which gave A1 to
+A3. The plan for the drawn CDAC array and comparator was read against the
+netlists and the kit, which gave D1 to D6; D3 and D4 concern the comparator,
+which is still drawn from its schematic, and stand with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - A1
+     - The full-scale crossing at slow_bcs stops in ngspice with "timestep
+       too small" inside a latch decision of the fourth frame, and runs with
+       a print step of 9 or 11 ns, so whether the crossing gives a figure
+       depends on a print step.
+     - moderate
+     - Not mended in this work. The circuit and the deck are as they were,
+       and the stop stands on the pending list with what the earlier run
+       found (``doc/crossings.md``, ``doc/failures.md``).
+     - fullscale at slow_bcs in ``bench/crossings.toml``, not run again
+       here; pending row ``crossing-slow-bcs-timestep``.
+   * - A2
+     - The own row ``noise_hold_levels`` reads zero by construction, since
+       an inductor beside each hold fixes its DC level, so it cannot fail.
+     - minor
+     - The row is removed. The noise bench keeps its stop above 1 mV and
+       still prints ``hold_error_mv``.
+     - The noise bench's stop; the known-answer tests of ``level_error``.
+   * - A3
+     - Conversion noise (388.7 uV against 400) and headroom (4.32 UT against
+       4) have little margin at fast_hot, and the drawn blocks' wiring can
+       use up either.
+     - moderate
+     - Both rows were run at every corner with the extracted array. At
+       fast_hot the conversion noise is 378.6 uV (21.4 uV
+       left) and the headroom 4.37 UT (0.37 UT left);
+       the README gives the run. The comparator's wiring is not yet in them.
+     - ``conversion_noise`` and ``headroom`` at every corner, extracted core
+       and array.
+   * - D1
+     - Bottom-plate tracks and top-plate straps along the same rows put
+       every track under a strap at each gap in its row, and the 512 carry
+       0.3 LSB off.
+     - serious
+     - Tracks along the columns and straps along the rows over the MIMs
+       only, as planned, still left the 512 carry 0.8 LSB off in the
+       extraction, because Magic counts fringe from each strap's edge onto a
+       track in every row gap that it crosses, up to 8 um to the side. The
+       tracks are now Metal3 under a Metal4 mesh on avss over the row and
+       column gaps, opened only at each unit's own via, and the units beside
+       the dummy ring are shared among the bits in proportion
+       (``doc/failures.md``). The layout script fails when bottom-net metal
+       lies under a top strap with no Metal5 between, and the array's bench
+       prints each bit's capacitance to top outside its units, 0.435 fF a
+       unit on bit 9 and 0.43 to 0.47 fF on the others.
+     - Rows ``dnl_carry`` and ``inl`` of ``signoff/cdac_array.toml`` at every
+       corner (at most 0.017 and 0.019 LSB); ``dnl_carry_mismatch`` over 30
+       samples (0.34 LSB); the planted fault
+       ``cdac_array_without_shield.patch``, which fails ``dnl_carry``.
+   * - D2
+     - The bottom-plate switches were sized for the schematic's wire
+       estimates, and the drawn array adds 1.4 to 2.7 pF to a bottom net.
+     - serious
+     - The array's bench prints each bottom net's capacitance to everything
+       but top (2.95 pF on bit 9, 2.02 pF on bit 8). ``tools/gen_cdac.tcl``
+       holds a budget about 10% above each and sizes each switch for its
+       switched load plus that budget at the MSB's old ratio, and prints the
+       budget beside the sizes in ``ip/cdac_switch.spice``. The tracks keep
+       0.36 um between them, as far apart as six tracks under a 4.5 um plate
+       allow.
+     - ``settle_top`` at every corner with the extracted array
+       (0.004 LSB at slow_cold).
+   * - D5
+     - A TopMetal1 strap cannot leave the array between two dummies (TM1.b,
+       MIM.e).
+     - moderate
+     - Each row's strap carries a TopVia2 onto a TopMetal2 spine over the
+       centre column gap, and the spine leaves the array to the north over
+       the dummy ring. The straps are 2 um wide so that the via pads leave no
+       notch. The top plate's capacitance to avss outside the units,
+       spine included, is 207 fF in the array's bench.
+     - KLayout DRC of the array; ``top_avss_outside_ff``.
+   * - D6
+     - Two drawn blocks with a slower frame and their DRC, LVS and
+       extraction push CI past 30 minutes.
+     - moderate
+     - The array's whole sign-off takes about 21 s and runs beside the
+       channel's, since ``make signoff`` now starts every configuration at
+       once. The frame bench at tt took 84 s with the schematic CDAC and 95 s with the extracted array, the two run at once on the same machine, and the clean-clone CI of commit b55cfe5 took 1456 s.
+     - CI wall time on a clean clone, in the README.
