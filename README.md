@@ -202,4 +202,4 @@ Its parameters default to the block benches' figures at tt in the whole run of c
 
 ## Not met
 
-Every row of the specification is built and met. The stretch noise row is missed at fast_hot (314 uV in the clean-clone CI run of commit c7dfc7b), the extracted coupling capacitance on each X floating gate is 156 to 158 fF in the same run against the 50 fF planned, and the analog power at the split-supply crossing is 2.980 uW (crossing run of commit a1de244), above 2.5 uW, which the specification holds at typical only. The full-scale crossing run at slow_bcs stopped in ngspice with "timestep too small" and gave no figure. The crossings were not run again after the chop mode and the 48/4 um X pairs. These stand on the pending list in `signoff/pending` with three findings about the kit's rule decks, and the crossing runs outside CI are in doc/crossings.md.
+Every row of the specification is built and met. The stretch noise row is missed at fast_hot (314 uV in the clean-clone CI run of commit b55cfe5), the extracted coupling capacitance on each X floating gate is 156 to 158 fF in the same run against the 50 fF planned, and the analog power at the split-supply crossing is 2.980 uW (crossing run of commit a1de244), above 2.5 uW, which the specification holds at typical only. The full-scale crossing run at slow_bcs stopped in ngspice with "timestep too small" and gave no figure. The crossings were not run again after the chop mode, the 48/4 um X pairs and the drawn CDAC array, and the full-scale crossing at slow_bcs was not mended in this work. These stand on the pending list in `signoff/pending` with three findings about the kit's rule decks, and the crossing runs outside CI are in doc/crossings.md.

@@ -228,4 +228,4 @@ model/dahcorr_model.sv has the channel's ports, with the analog inputs as real, 
 
 ## Not met
 
-The stretch noise row (300 uV) is missed at fast_hot with 313.9 uV. The extracted coupling capacitance on each X floating gate sums to 158 fF on gxp and 156 fF on gxn in the same run, against the 50 fF planned, although the two agree within 2.3 fF. At the split-supply crossing (ff, avdd 1.32 V, dvdd 1.08 V, 70 C) the analog power is 2.980 uW in the crossing run of commit a1de244 (doc/crossings.md), above 2.5 uW, which the specification holds at typical only. The full-scale crossing run at slow_bcs stopped in ngspice with "timestep too small" and gave no figure, while the same deck with another print step ran through with every row met. The crossings were not run again after the chop mode and the 48/4 um X pairs. These items stand on the pending list in signoff/pending with three findings about the kit's rule decks.
+The stretch noise row (300 uV) is missed at fast_hot with 313.9 uV. The extracted coupling capacitance on each X floating gate sums to 158 fF on gxp and 156 fF on gxn in the same run, against the 50 fF planned, although the two agree within 2.3 fF. At the split-supply crossing (ff, avdd 1.32 V, dvdd 1.08 V, 70 C) the analog power is 2.980 uW in the crossing run of commit a1de244 (doc/crossings.md), above 2.5 uW, which the specification holds at typical only. The full-scale crossing run at slow_bcs stopped in ngspice with "timestep too small" and gave no figure, while the same deck with another print step ran through with every row met. The crossings were not run again after the chop mode, the 48/4 um X pairs and the drawn CDAC array, and the full-scale crossing at slow_bcs was not mended in this work. These items stand on the pending list in signoff/pending with three findings about the kit's rule decks.
