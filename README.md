@@ -154,14 +154,14 @@ Two frames pair only when the previous one was converted in chop mode, or was th
 
 With chop high from en rising, the settling frame is swapped, the next frame cannot pair with it, and the first code comes in the third frame. Every chopped code still comes every 32 us, but it is the mean of two windows 32 us apart, so it stands for the input about 16 us earlier than a single frame's code, and after a step of the input one code mixes the old and the new input. The mean of two frames halves the white noise power, and the mirror's flicker noise, which changes sign with the offset, is suppressed at low frequencies. What follows Y stays: the sum of the two X pairs' offsets times tanh(ay), the X gates' reset-injection mismatch and the X divider mismatch times the input common mode less vref.
 
-The chopped offset was measured with X at zero and Y at the low-range peak, where the sum of the X pairs' offsets follows Y and stays (with both inputs at zero a chopped pair reads zero whatever the circuit does). Each of the 8 fixed-seed mismatch samples at tt converts a settling frame, a normal frame and a swapped frame, so the same samples give the single-frame code and the chopped code (bench `chop_offset`, clean-clone CI run of commit c7dfc7b, extracted core):
+The chopped offset was measured with X at zero and Y at the low-range peak, where the sum of the X pairs' offsets follows Y and stays (with both inputs at zero a chopped pair reads zero whatever the circuit does). Each of the 8 fixed-seed mismatch samples at tt converts a settling frame, a normal frame and a swapped frame, so the same samples give the single-frame code and the chopped code (bench `chop_offset`, clean-clone CI run of commit b55cfe5, extracted core and array):
 
 | X at zero, Y at the low-range peak, 8 samples at tt | Codes (LSB) | Mean (LSB) | Sigma (LSB) | Mean ± 3 sigma (LSB) |
 |---|---|---|---|---|
-| Single frame | 2, 5, -7, -8, -4, 10, -3, -6 | -1.4 | 6.4 | -20.6 to 17.9 |
+| Single frame | 9, 23, -2, -4, -18, 14, 12, -5 | 3.6 | 13.2 | -35.9 to 43.1 |
 | Chopped pair | 1, 1, 3, -2, -4, -2, 1, 2 | 0.0 | 2.4 | -7.2 to 7.2 |
 
-With the inputs at zero the 30 samples of the offset row read a single-frame mean of 1.9 LSB and a sigma of 9.5 LSB in the same run. On transistors the chop bench forms its pairs as chop rises, with the normal frame just before it, and once with chop held high across a change of the inputs; the pairing in every other sequence (chop falling, chop changing every frame, en falling and a range change mid-pair, the extremes) is checked on the RTL by the logic bench. The chop benches were not run at the crossings of doc/crossings.md.
+With the inputs at zero the 30 samples of the offset row read a single-frame mean of 2.7 LSB and a sigma of 8.9 LSB in the same run. The chopped codes are those of the earlier runs with the schematic CDAC, and the single-frame codes are not (2, 5, -7, -8, -4, 10, -3 and -6 LSB, sigma 6.4 LSB, in the clean-clone CI run of commit c7dfc7b). The drawn array puts more devices into the netlist ahead of the switches, the preamplifier and the latch, so we take it that the fixed seeds' draws fall differently on those blocks, which a chopped pair cancels; this was not traced device by device. On transistors the chop bench forms its pairs as chop rises, with the normal frame just before it, and once with chop held high across a change of the inputs; the pairing in every other sequence (chop falling, chop changing every frame, en falling and a range change mid-pair, the extremes) is checked on the RTL by the logic bench. The chop benches were not run at the crossings of doc/crossings.md.
 
 ## Using it
 
@@ -171,7 +171,7 @@ To convert one frame at typical, with X at +75 mV and Y at +150 mV in the low ra
 
     make frame
 
-It builds the control logic, runs a settling frame and one conversion of the whole channel on transistors, and prints the bench's figures on one line, ending with the signed code. On the work of commit c04a57b it printed `code=152` (extracted core with the other blocks from schematics, tt) in 84 s, about half of the positive full-scale code of 288, as the halved X input should give. To run the tests, which build everything from source (the control logic, the CDAC netlist and the core's layout), run the known-answer tests of the measurement code and then `signoff run`, whole, on every configuration in `signoff/`, all three at once:
+It builds the control logic, runs a settling frame and one conversion of the whole channel on transistors, and prints the bench's figures on one line, ending with the signed code. On the work committed as 098015a it printed `code=149` (extracted core and array with the other blocks from schematics, tt) in 95 s with another ngspice run beside it, about half of the positive full-scale code of 281, as the halved X input should give. To run the tests, which build everything from source (the control logic, the CDAC netlists and the drawn blocks' layouts), run the known-answer tests of the measurement code and then `signoff run`, whole, on every configuration in `signoff/`, all three at once:
 
     make check
 

@@ -79,10 +79,10 @@ A chopped code comes every 32 us, as a single one does, but it is the mean of tw
 
 | X at zero, Y at the low-range peak, 8 mismatch samples at tt | Mean | Sigma | Mean ± 3 sigma | Unit | Source |
 |---|---|---|---|---|---|
-| Single frame | -1.4 | 6.4 | -20.6 to 17.9 | LSB | transistors |
+| Single frame | 3.6 | 13.2 | -35.9 to 43.1 | LSB | transistors |
 | Chopped pair | 0.0 | 2.4 | -7.2 to 7.2 | LSB | transistors |
 
-The same 8 samples (bench chop_offset in the CI run named under Electrical characteristics) give both lines: a settling frame, a normal frame and a swapped frame each. With both inputs at zero a chopped pair reads zero whatever the circuit does, so the chopped offset is measured with Y at the peak, where the X pairs' summed offset stays. With the inputs at zero the single frame's offset over 30 samples has a mean of 1.9 LSB and a sigma of 9.5 LSB. On transistors the pairs were formed as chop rose after a normal frame, and once with chop held across a change of the inputs; the other sequences are checked on the RTL by the logic bench.
+The same 8 samples (bench chop_offset in the CI run named under Electrical characteristics) give both lines: a settling frame, a normal frame and a swapped frame each. With both inputs at zero a chopped pair reads zero whatever the circuit does, so the chopped offset is measured with Y at the peak, where the X pairs' summed offset stays. With the inputs at zero the single frame's offset over 30 samples has a mean of 2.7 LSB and a sigma of 8.9 LSB. On transistors the pairs were formed as chop rose after a normal frame, and once with chop held across a change of the inputs; the other sequences are checked on the RTL by the logic bench.
 
 ## Transfer
 
