@@ -73,7 +73,7 @@ The extracted array raised the top plate's capacitance in the window from 17.7 t
 
 At fast_hot the conversion noise leaves 21.4 uV below its 400 uV row, and the headroom 0.37 UT above its 4 UT row, where M8 keeps 129.1 mV against the 118.3 mV of 4 UT at 70 C. The bottom-plate switches were sized for the extracted bottom nets (`tools/gen_cdac.tcl`, doc/failures.md), which is why the top plate now settles further than before at slow_cold. The comparator is still simulated from its schematic, so its wiring is not in these figures.
 
-`.ci/run` on the clean clone of commit b55cfe5 took 24 minutes (1456 s) on 8 cores, with the channel's spec checks at 1416 s and its fault checks at 29 s; the three configurations ran at once, and the array's checks took 16 s (bench rows), 18 s (DRC) and 6 s (faults) beside the channel's. The run shared the machine with one other ngspice job of up to two threads. The frame bench at tt, run twice at the same time on the same machine, took 84 s with the schematic CDAC of commit dd5b9a3 (code 152) and 95 s with the extracted array of the work committed as 098015a (code 149), so a whole-channel frame is about 12% slower. The CI runs hold the same 171 whole-channel frames as before. The clean clone of commit 05d4627, with the schematic CDAC, took 22 minutes (1348 s; spec checks 1303 s, fault checks 30 s), and before the chop mode the clean clones of commits 9f367cf and 94ff5fe took 1077 and 1339 s.
+`.ci/run` on the clean clone of commit b55cfe5 took 24 minutes (1456 s) on 8 cores, with the channel's spec checks at 1416 s and its fault checks at 29 s; the three configurations ran at once, and the array's checks took 16 s (bench rows), 18 s (DRC) and 6 s (faults) beside the channel's. The run shared the machine with one other ngspice job of up to two threads. The same on commit 868a887, which adds only documents to b55cfe5, took 26 minutes (1546 s; spec checks 1507 s, fault checks 30 s) beside the same other job, with the same figure on every row and SIGNOFF PASS for all three configurations. The frame bench at tt, run twice at the same time on the same machine, took 84 s with the schematic CDAC of commit dd5b9a3 (code 152) and 95 s with the extracted array of the work committed as 098015a (code 149), so a whole-channel frame is about 12% slower. The CI runs hold the same 171 whole-channel frames as before. The clean clone of commit 05d4627, with the schematic CDAC, took 22 minutes (1348 s; spec checks 1303 s, fault checks 30 s), and before the chop mode the clean clones of commits 9f367cf and 94ff5fe took 1077 and 1339 s.
 
 ### Drawn blocks
 
