@@ -28,6 +28,14 @@ XM2 drainn inn source avss sg13_lv_nmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.
 XCP drainp avss cap_cmim w=4u l=4u
 XCN drainn avss cap_cmim w=4u l=4u
 
+* Regenerating node capacitors, 20 fF
+* They hold the kick of the reset switches and the clock edge to about 15 mV above avdd,
+* where the bare 5 fF nodes floated 80 mV above it with the PMOS pair reversed. They also
+* slow the onset of regeneration, which ngspice crossed in one 1 ns step at slow_bcs and
+* could not recover from.
+XCLP latchp avss cap_cmim w=3.6u l=3.6u
+XCLN latchn avss cap_cmim w=3.6u l=3.6u
+
 * Cross-coupled pairs
 * latchn falls when inp is higher.
 * Short NMOS for the highest threshold, by which the drains fall before regeneration.
