@@ -372,11 +372,16 @@ which is still drawn from its schematic, and stand with it.
        a print step of 9 or 11 ns, so whether the crossing gives a figure
        depends on a print step.
      - moderate
-     - Not mended in this work. The circuit and the deck are as they were,
-       and the stop stands on the pending list with what the earlier run
-       found (``doc/crossings.md``, ``doc/failures.md``).
-     - fullscale at slow_bcs in ``bench/crossings.toml``, not run again
-       here; pending row ``crossing-slow-bcs-timestep``.
+     - The latch's bare regenerating nodes, about 5 fF each, sat some
+       80 mV above avdd through the integration from the reset switches'
+       charge and the clock edge, and regeneration then set in within one
+       1 ns step. A 20 fF cap_cmim on each holds the kick near 15 mV and
+       slows that onset; the deck keeps its 10 ns print step
+       (``doc/failures.md``).
+     - fullscale at slow_bcs in ``bench/crossings.toml`` runs to its end
+       with every row met (356 to 363 LSB, 4.32 UT), recorded in
+       ``doc/crossings.md``, on the channel with the schematic CDAC; not
+       run with the drawn array.
    * - A2
      - The own row ``noise_hold_levels`` reads zero by construction, since
        an inductor beside each hold fixes its DC level, so it cannot fail.
@@ -444,5 +449,5 @@ which is still drawn from its schematic, and stand with it.
      - moderate
      - The array's whole sign-off takes about 21 s and runs beside the
        channel's, since ``make signoff`` now starts every configuration at
-       once. The frame bench at tt took 84 s with the schematic CDAC and 95 s with the extracted array, the two run at once on the same machine, and the clean-clone CI of commit b55cfe5 took 1456 s.
+       once. The frame bench at tt took 84 s with the schematic CDAC and 95 s with the extracted array, the two run at once on the same machine, and the clean-clone CI of commit 9393480 took 1518 s.
      - CI wall time on a clean clone, in the README.

@@ -22,12 +22,11 @@ The fs_cm40 and fs_cm60 decks are the full-scale bench with the input common mod
 
 ## Results
 
-The 31 runs were of commit a1de244, whose design is that of the whole sign-off run of commit ab805cc. They were not run again after the chop mode, the 48/4 um X pairs (commit a7b3d0c), the settling frame without trials (commit c04a57b) and the drawn CDAC array with its resized switches (commit 098015a), and the chop mode's benches (chop and chop_offset) were not run at any crossing. 29 gave their figures with every row met, one missed a row, and one stopped without figures. The power row at split_supply is missed, as on every earlier commit. The full-scale run at slow_bcs stopped in ngspice with "timestep too small" at 157.5 us and gave no figure (see Full scale below). The headroom, settling, leak, reset, zero-input and noise rows are met at every crossing that gave a figure. A run with a missed row or a missing figure ends with exit status 1.
+The 31 runs were of commit a1de244, whose design is that of the whole sign-off run of commit ab805cc. They were not run again after the chop mode, the 48/4 um X pairs (commit a7b3d0c), the settling frame without trials (commit c04a57b) and the drawn CDAC array with its resized switches (commit 098015a), and the chop mode's benches (chop and chop_offset) were not run at any crossing. 29 gave their figures with every row met, one missed a row, and one stopped without figures. The power row at split_supply is missed, as on every earlier commit. The full-scale run at slow_bcs stopped in ngspice with "timestep too small" at 157.5 us and gave no figure; with 20 fF on each of the latch's regenerating nodes (commit 9393480) it runs to its end with every row met (see Full scale below). The headroom, settling, leak, reset, zero-input and noise rows are met at every crossing that gave a figure. A run with a missed row or a missing figure ends with exit status 1.
 
 | Row | Limit | Crossing | Figure | Result |
 |---|---|---|---|---|
 | power | at most 2.5 uW | power, split_supply | 2.980 uW | missed |
-| every full-scale row | | fullscale, slow_bcs | none, ngspice stopped | failed to run |
 
 The earlier runs missed the headroom row at three crossings on commit 1810326, which the mirror, CDAC and lift of b64ec82 mended (doc/failures.md, "Headroom at the crossings"). On b64ec82 the least headroom was 4.34 UT at fast_hot_low, and with the lift taken as a share of avdd the same full-scale deck at 0.6 V of common mode left about 3.75 UT on M6 there. The lift now comes from vref, and that case is a run of its own (fs_cm60 at fast_hot_low).
 
@@ -42,7 +41,7 @@ The full-scale bench converts eight frames, four sign pairs in each range. The l
 | fullscale | fast_hot_low | 244 | 246 | 2 | 117.5 | 127.8 | 144.0 | 4.32 | 0.017, 0.016 | met |
 | fullscale | split_supply | 245 | 247 | 1 | 118.1 | 127.7 | 157.5 | 4.32 | 0.021, 0.025 | met |
 | fullscale | fast_wcs | 205 | 208 | 1 | 98.8 | 148.0 | 159.6 | 5.01 | 0.004, 0.152 | met |
-| fullscale | slow_bcs | none | none | | | | | | | stopped |
+| fullscale | slow_bcs, latch of 9393480 | 356 | 363 | 2 | 171.7 | 220.1 | 101.7 | 4.32 | 0.040, 0.059 | met |
 | fs_cm40 | slow_cold | 290 | 298 | 1 | 141.2 | 251.8 | 136.0 | 5.78 | 0.066, 0.121 | met |
 | fs_cm40 | fast_hot | 245 | 247 | 1 | 118.1 | 127.7 | 161.9 | 4.32 | 0.023, 0.027 | met |
 | fs_cm60 | slow_cold | 292 | 299 | 1 | 141.7 | 251.3 | 113.8 | 4.83 | 0.067, 0.121 | met |
@@ -51,7 +50,7 @@ The full-scale bench converts eight frames, four sign pairs in each range. The l
 
 The codes stay inside their limits at every crossing that ran, from 205 LSB at fast_wcs to 299 LSB with fs_cm60 at slow_cold. With the smaller CDAC unit the top plate swings up to 142 mV, and M8 sets the headroom at every fast and hot crossing, with 127.7 mV against the 118.3 mV needed. M4 and M6 set it with fs_cm60 at fast_hot_low, where the input common mode lifts the X sources and the fixed lift keeps the X drains where they are at 1.32 V, and they keep 126.6 mV there (4.28 UT). With fs_cm60 at slow_cold they keep 113.8 mV against 94.2 mV.
 
-The run at slow_bcs stopped 7 ns into a latch decision of the fourth frame (k = 56), with the top plate and hold 0.7 mV apart and the latch's regenerating nodes above avdd from the strobe's edge, and ngspice could not shorten its time step further. We ran the same deck, with its nodes written out, to the same point with the first latch in place of the present one, and it went through that decision. With the present latch and the deck's print step at 9 ns or at 11 ns in place of 10 ns, which also sets ngspice's largest time step, the run converted all eight frames (copies of the project with that one line changed, not committed). At 9 ns the codes were 350 to 355 LSB, the top plate swung 167.9 mV, M8 kept 223.1 mV and M4 and M6 123.7 mV (5.25 UT), and the settling errors were 0.034 and 0.053 LSB. At 11 ns the codes were 349 to 355 LSB with the same headroom. With a largest step of 2 ns the same deck stopped at 8.25 us instead, in the first frame. The stop is taken as ngspice's and is listed on the pending list, as the committed deck gives no figure there.
+The run at slow_bcs on commit a1de244 stopped 7 ns into a latch decision of the fourth frame (k = 56), with the top plate and hold 0.7 mV apart and the latch's regenerating nodes above avdd from the strobe's edge, and ngspice could not shorten its time step further. With the deck's print step at 9 or 11 ns in place of 10 ns, which also sets ngspice's largest time step, the same run converted all eight frames, and with a largest step of 2 ns it stopped at 8.25 us, in the first frame. The cause is in the latch: the reset switches' channel charge and the clock edge left its bare regenerating nodes, about 5 fF each, some 80 mV above avdd through the integration, with the PMOS pair reversed until regeneration began, which then set in within about one 1 ns step and could not be followed. Each regenerating node now has a 20 fF cap_cmim to avss (ip/latch.spice), which holds the kick near 15 mV and slows the onset of regeneration. The full-scale crossing at slow_bcs then runs to its end with the committed 10 ns print step (`signoff sim bench/crossings.toml fullscale --corner slow_bcs` on commit dd5b9a3 with the latch change of commit 9393480 alone, so with the schematic CDAC, 8 frames of 51 s each): codes 356 to 363 LSB, a top-plate swing of 171.7 mV, M8 at 220.1 mV and M4 and M6 at 101.7 mV (4.32 UT), and settling errors of 0.040 and 0.059 LSB. The full-scale bench of the sign-off at slow_cold on the same work gave the codes, headroom and settling of the run before the change (301 to 308 LSB, 4.67 UT, 0.065 and 0.127 LSB). The other crossings were not run again with the change, and no crossing has been run with the drawn CDAC array.
 
 ### Integrator leak
 

@@ -82,7 +82,7 @@ With the new latch the whole conversion still came to 486 uV at fast_hot (noise 
 
 ## Full-scale crossing stopped at slow_bcs
 
-The full-scale crossing run at ss, 1.08 V, 0 C with best-case passives (commit a1de244) stopped in ngspice with "timestep too small" at 157.5 us, 7 ns into a latch decision, with the latch's regenerating nodes about 20 mV above avdd from the strobe's edge and its pair still integrating. The first latch integrates for picoseconds and went through the same decision in the same deck. The present latch converted all eight frames when the deck's print step, and so ngspice's largest step, was 9 or 11 ns in place of 10 ns, with every row met (doc/crossings.md), so we take the stop as the simulator's and not the circuit's. It is not mended, and it stands on the pending list.
+The full-scale crossing run at ss, 1.08 V, 0 C with best-case passives (commit a1de244) stopped in ngspice with "timestep too small" at 157.5 us, 7 ns into a latch decision, with the latch's regenerating nodes about 20 mV above avdd from the strobe's edge and its pair still integrating. The first latch integrates for picoseconds and went through the same decision in the same deck. The present latch converted all eight frames when the deck's print step, and so ngspice's largest step, was 9 or 11 ns in place of 10 ns, with every row met (doc/crossings.md), so we first took the stop as the simulator's and not the circuit's. It was the circuit's: the reset switches' channel charge and the clock edge left the latch's bare regenerating nodes, about 5 fF each, some 80 mV above avdd through the integration, with the PMOS pair reversed until regeneration began, which then set in within about one 1 ns step. A 20 fF cap_cmim from each regenerating node to avss holds the kick near 15 mV and slows that onset, and the crossing runs to its end with the 10 ns print step and every row met (doc/crossings.md).
 
 ## Chopped residue twice the plan's figure
 
