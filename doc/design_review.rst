@@ -375,13 +375,16 @@ which is still drawn from its schematic, and stand with it.
      - The latch's bare regenerating nodes, about 5 fF each, sat some
        80 mV above avdd through the integration from the reset switches'
        charge and the clock edge, and regeneration then set in within one
-       1 ns step. A 20 fF cap_cmim on each holds the kick near 15 mV and
-       slows that onset; the deck keeps its 10 ns print step
-       (``doc/failures.md``).
-     - fullscale at slow_bcs in ``bench/crossings.toml`` runs to its end
-       with every row met (356 to 363 LSB, 4.32 UT), recorded in
-       ``doc/crossings.md``, on the channel with the schematic CDAC; not
-       run with the drawn array.
+       1 ns step, where a failed Newton iteration left the kit's
+       transistors at NaN. A 20 fF cap_cmim on each holds the kick near
+       15 mV and slows that onset; the deck keeps its 10 ns print step
+       (``doc/failures.md``). A comparator deck at slow_bcs still stops
+       about once in 2,800 decisions, against once in 320 before.
+     - fullscale at slow_bcs in ``bench/crossings.toml``: a copy of the
+       failing commit with the capacitors runs to its end, and so does the
+       present design (356 to 363 LSB, 4.32 UT, every row met, schematic
+       CDAC), recorded in ``doc/crossings.md``; not run with the drawn
+       array.
    * - A2
      - The own row ``noise_hold_levels`` reads zero by construction, since
        an inductor beside each hold fixes its DC level, so it cannot fail.

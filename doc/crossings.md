@@ -22,7 +22,7 @@ The fs_cm40 and fs_cm60 decks are the full-scale bench with the input common mod
 
 ## Results
 
-The 31 runs were of commit a1de244, whose design is that of the whole sign-off run of commit ab805cc. They were not run again after the chop mode, the 48/4 um X pairs (commit a7b3d0c), the settling frame without trials (commit c04a57b) and the drawn CDAC array with its resized switches (commit 098015a), and the chop mode's benches (chop and chop_offset) were not run at any crossing. 29 gave their figures with every row met, one missed a row, and one stopped without figures. The power row at split_supply is missed, as on every earlier commit. The full-scale run at slow_bcs stopped in ngspice with "timestep too small" at 157.5 us and gave no figure; with 20 fF on each of the latch's regenerating nodes (commit 9393480) it runs to its end with every row met (see Full scale below). The headroom, settling, leak, reset, zero-input and noise rows are met at every crossing that gave a figure. A run with a missed row or a missing figure ends with exit status 1.
+The 31 runs were of commit a1de244, whose design is that of the whole sign-off run of commit ab805cc. They were not run again after the chop mode, the 48/4 um X pairs (commit a7b3d0c), the settling frame without trials (commit c04a57b) and the drawn CDAC array with its resized switches (commit 098015a), and the chop mode's benches (chop and chop_offset) were not run at any crossing. 29 gave their figures with every row met, one missed a row, and one stopped without figures. The power row at split_supply is missed, as on every earlier commit. The full-scale run at slow_bcs stopped in ngspice with "timestep too small" at 157.5 us and gave no figure; with 20 fF on each of the latch's regenerating nodes (commit 9393480) a copy of a1de244 with them ran to its end, and so did the present design (see Full scale below). The headroom, settling, leak, reset, zero-input and noise rows are met at every crossing that gave a figure. A run with a missed row or a missing figure ends with exit status 1.
 
 | Row | Limit | Crossing | Figure | Result |
 |---|---|---|---|---|
@@ -50,7 +50,9 @@ The full-scale bench converts eight frames, four sign pairs in each range. The l
 
 The codes stay inside their limits at every crossing that ran, from 205 LSB at fast_wcs to 299 LSB with fs_cm60 at slow_cold. With the smaller CDAC unit the top plate swings up to 142 mV, and M8 sets the headroom at every fast and hot crossing, with 127.7 mV against the 118.3 mV needed. M4 and M6 set it with fs_cm60 at fast_hot_low, where the input common mode lifts the X sources and the fixed lift keeps the X drains where they are at 1.32 V, and they keep 126.6 mV there (4.28 UT). With fs_cm60 at slow_cold they keep 113.8 mV against 94.2 mV.
 
-The run at slow_bcs on commit a1de244 stopped 7 ns into a latch decision of the fourth frame (k = 56), with the top plate and hold 0.7 mV apart and the latch's regenerating nodes above avdd from the strobe's edge, and ngspice could not shorten its time step further. With the deck's print step at 9 or 11 ns in place of 10 ns, which also sets ngspice's largest time step, the same run converted all eight frames, and with a largest step of 2 ns it stopped at 8.25 us, in the first frame. The cause is in the latch: the reset switches' channel charge and the clock edge left its bare regenerating nodes, about 5 fF each, some 80 mV above avdd through the integration, with the PMOS pair reversed until regeneration began, which then set in within about one 1 ns step and could not be followed. Each regenerating node now has a 20 fF cap_cmim to avss (ip/latch.spice), which holds the kick near 15 mV and slows the onset of regeneration. The full-scale crossing at slow_bcs then runs to its end with the committed 10 ns print step (`signoff sim bench/crossings.toml fullscale --corner slow_bcs` on commit dd5b9a3 with the latch change of commit 9393480 alone, so with the schematic CDAC, 8 frames of 51 s each): codes 356 to 363 LSB, a top-plate swing of 171.7 mV, M8 at 220.1 mV and M4 and M6 at 101.7 mV (4.32 UT), and settling errors of 0.040 and 0.059 LSB. The full-scale bench of the sign-off at slow_cold on the same work gave the codes, headroom and settling of the run before the change (301 to 308 LSB, 4.67 UT, 0.065 and 0.127 LSB). The other crossings were not run again with the change, and no crossing has been run with the drawn CDAC array.
+The run at slow_bcs on commit a1de244 stopped 7 ns into a latch decision of the fourth frame (k = 56), with the top plate and hold 0.7 mV apart, and ran through with the print step, and so ngspice's largest step, at 9 or 11 ns in place of 10 ns (copies of the project with that one line changed, not committed). At 9 ns the codes were 350 to 355 LSB, the top plate swung 167.9 mV, M8 kept 223.1 mV and M4 and M6 123.7 mV (5.25 UT), and the settling errors were 0.034 and 0.053 LSB. The stop came from ngspice at the onset of the latch's regeneration, which it crossed in one step of about 1 ns, and it could not recover from the NaN that a failed Newton iteration left in the kit's transistors (doc/failures.md). Each regenerating node now has a 20 fF cap_cmim to avss (commit 9393480). A copy of a1de244 with only these capacitors added converted all eight frames at 10 ns, with codes of 349 to 356 LSB, a swing of 168.3 mV, M8 at 222.7 mV, M4 and M6 at 123.8 mV (5.26 UT) and settling errors of 0.040 and 0.059 LSB.
+
+The row of the table above is the same command on commit dd5b9a3 with the capacitors (the channel with the schematic CDAC; 8 frames of 49 to 51 s): codes 356 to 363 LSB, above the sign-off's slow_cold because the best-case capacitors make the top plate smaller, a swing of 171.7 mV, M8 at 220.1 mV and M4 and M6 at 101.7 mV (4.32 UT), and settling errors of 0.040 and 0.059 LSB. The same command on dd5b9a3 without the capacitors also ran through, with the same codes, so that run alone does not show the mend; the copy of a1de244 and the comparator deck of doc/failures.md do, and that deck still stopped about once in 2,800 decisions with the capacitors, against once in 320 without. The full-scale bench of the sign-off at slow_cold with the capacitors gave the codes, headroom and settling of the run before the change (301 to 308 LSB, 4.67 UT, 0.065 and 0.127 LSB). With a largest step of 2 ns the a1de244 deck stopped at 8.25 us instead, on a clock edge in the settling frame's window, where no latch decision takes place, with ngspice naming the dvdd source; that stop was not studied further. The other crossings were not run again with the change, and no crossing has been run with the drawn CDAC array.
 
 ### Integrator leak
 

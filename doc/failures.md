@@ -82,7 +82,9 @@ With the new latch the whole conversion still came to 486 uV at fast_hot (noise 
 
 ## Full-scale crossing stopped at slow_bcs
 
-The full-scale crossing run at ss, 1.08 V, 0 C with best-case passives (commit a1de244) stopped in ngspice with "timestep too small" at 157.5 us, 7 ns into a latch decision, with the latch's regenerating nodes about 20 mV above avdd from the strobe's edge and its pair still integrating. The first latch integrates for picoseconds and went through the same decision in the same deck. The present latch converted all eight frames when the deck's print step, and so ngspice's largest step, was 9 or 11 ns in place of 10 ns, with every row met (doc/crossings.md), so we first took the stop as the simulator's and not the circuit's. It was the circuit's: the reset switches' channel charge and the clock edge left the latch's bare regenerating nodes, about 5 fF each, some 80 mV above avdd through the integration, with the PMOS pair reversed until regeneration began, which then set in within about one 1 ns step. A 20 fF cap_cmim from each regenerating node to avss holds the kick near 15 mV and slows that onset, and the crossing runs to its end with the 10 ns print step and every row met (doc/crossings.md).
+The full-scale crossing run at ss, 1.08 V, 0 C with best-case passives (commit a1de244) stopped in ngspice with "timestep too small" at 157.5 us, 7 ns into a latch decision, and ran through when its print step, and so ngspice's largest step, was 9 or 11 ns. The strobe's edge left the latch's 5 fF regenerating nodes 80 mV above avdd, kicked there by the reset switches' channel charge and the clock's coupling, and they floated there with the PMOS pair reversed until the pair's drains had fallen far enough for the cross-coupled NMOS to conduct. From that point their loop gain grows e-fold in about 0.2 ns, but ngspice, having followed the linear fall of the drains, took steps of about 1 ns across it. When the Newton iteration failed in such a step, the solution became NaN, because the kit's transistors (PSP through OSDI) limit no voltage and ngspice restarts a shortened step from the failed iterate, so every shorter step failed as well. Which decision met such a step depended on the step sequence, which is why the print step decided whether the run ended.
+
+A comparator deck outside the project reproduced it: the tail, preamp and latch at slow_bcs with the kit's strobe inverter, one decision every 100 ns with the top plate stepped up to 2 mV either side of the hold, 300 decisions a run at largest steps of 4 to 12 ns. With the bare latch 12 of 20 runs stopped, about once in 320 decisions, each inside a decision and the ones we examined at the onset of a regeneration. Each regenerating node now has a 20 fF MIM capacitor, which holds the kick near 15 mV and slows the onset, and the same runs stopped in 2 of 20, about once in 2800 decisions. A decision at slow_bcs takes 1 to 3 ns longer, far inside the 250 ns of a trial. A copy of a1de244 with the capacitors ran the crossing through all eight frames at the 10 ns print step (doc/crossings.md), and the frame bench at tt gives the same code, 152, with 14000 time points against 13986 (`signoff sim` of the frame bench on commit dd5b9a3 and with the capacitors of commit 9393480, the same change). Three other changes did not lower the rate: the clocked tail switch above the long limiter, which removes a 0.7 V kick on the pair's common source, and a strobe buffer with 1 ns edges (4 of 14 runs each against 4 of 14 bare, in the same deck with one decision every 500 ns), and capacitors on the stacked nodes of the SR latch (5 of 10). A charge tolerance (chgtol) of 1 fC in place of 10 fC stopped 1 run in 10, but it made the frame bench at tt 47% slower.
 
 ## Chopped residue twice the plan's figure
 
