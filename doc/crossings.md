@@ -22,7 +22,7 @@ The fs_cm40 and fs_cm60 decks are the full-scale bench with the input common mod
 
 ## Results
 
-The 31 runs were of commit a1de244, whose design is that of the whole sign-off run of commit ab805cc. They were not run again after the chop mode, the 48/4 um X pairs (commit a7b3d0c), the settling frame without trials (commit c04a57b) and the drawn CDAC array with its resized switches (commit 098015a), and the chop mode's benches (chop and chop_offset) were not run at any crossing. 29 gave their figures with every row met, one missed a row, and one stopped without figures. The power row at split_supply is missed, as on every earlier commit. The full-scale run at slow_bcs stopped in ngspice with "timestep too small" at 157.5 us and gave no figure; with 20 fF on each of the latch's regenerating nodes (commit 9393480) a copy of a1de244 with them ran to its end, and so did the present design (see Full scale below). The headroom, settling, leak, reset, zero-input and noise rows are met at every crossing that gave a figure. A run with a missed row or a missing figure ends with exit status 1.
+The 31 runs were of commit a1de244, whose design is that of the whole sign-off run of commit ab805cc. They were not run again after the chop mode, the 48/4 um X pairs (commit a7b3d0c), the settling frame without trials (commit c04a57b) and the drawn CDAC array with its resized switches (commit 098015a), and the chop mode's benches (chop and chop_offset) were not run at any crossing. 29 gave their figures with every row met, one missed a row, and one stopped without figures. The power row at split_supply is missed, as on every earlier commit. The full-scale run at slow_bcs stopped in ngspice with "timestep too small" at 157.5 us and gave no figure; a copy of a1de244 with 20 fF added on each of the latch's regenerating nodes (the change of commit 9393480) ran to its end, and so did the present design with them (see Full scale below). The headroom, settling, leak, reset, zero-input and noise rows are met at every crossing that gave a figure. A run with a missed row or a missing figure ends with exit status 1.
 
 | Row | Limit | Crossing | Figure | Result |
 |---|---|---|---|---|
