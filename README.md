@@ -1,10 +1,10 @@
 # dahcorr
 
-dahcorr is a four-quadrant correlating converter for the sensor port of a low-power microcontroller, on IHP SG13G2. A subthreshold floating-gate Gilbert cell multiplies a sensor signal X by an excitation reference Y. The product current is integrated for 20 us directly on the top plate of a 10-bit capacitive DAC, and a SAR converts the stored charge into a signed code. A conversion takes one frame of 64 clocks at 2 MHz, so a code arrives every 32 us, and the analog blocks drew 2.18 uW at typical in the run of the table below.
+dahcorr is a four-quadrant correlating converter for the sensor port of a low-power microcontroller, on IHP SG13G2. A subthreshold floating-gate Gilbert cell multiplies a sensor signal X by an excitation reference Y. The product current is integrated for 20 us directly on the top plate of a 10-bit capacitive DAC, and a SAR converts the stored charge into a signed code. A conversion takes one frame of 64 clocks at 2 MHz, so a code arrives every 32 us, and the analog blocks drew 2.25 uW at typical in the run of the table below.
 
 ```
  xp,xn ─[C1a|C1b range sw]────────┐                         ┌──────────── cdac ───────────┐
- yp,yn ─[C1a|C1b range sw, swap]──┤ gilbert                 │ 512..1 Cu + dummy, bottom    │
+ yp,yn ─[C1a|C1b range sw, swap]──┤ gilbert                 │ 512..1 Cu + term, bottom     │
  vgc   ─[reset sw, C2]────────────┤ 3 FG pairs, cascodes,   ├─ out ─► top plate ◄─ d[9:0]  │
  vref  ─[input plates, lift]──────┤ vcas lift, PMOS mirror  │ top ← vref, then ← bal       │
                                   │ steer: out ↔ bal        │                              │

@@ -8,7 +8,7 @@ There is no amplifier in a feedback loop and no self-biased block. Every bias co
 
 ```
  xp,xn ─[C1a|C1b range sw]────────┐                         ┌──────────── cdac ───────────┐
- yp,yn ─[C1a|C1b range sw, swap]──┤ gilbert                 │ 512..1 Cu + dummy, bottom    │
+ yp,yn ─[C1a|C1b range sw, swap]──┤ gilbert                 │ 512..1 Cu + term, bottom     │
  vgc   ─[reset sw, C2]────────────┤ 3 FG pairs, cascodes,   ├─ out ─► top plate ◄─ d[9:0]  │
  vref  ─[input plates, lift]──────┤ vcas lift, PMOS mirror  │ top ← vref, then ← bal       │
                                   │ steer: out ↔ bal        │                              │
